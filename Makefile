@@ -1,0 +1,74 @@
+# PAVIC build
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+PYTHON ?= python3
+export PDK_ROOT PDK
+
+BUILD := build
+NETLIST := $(BUILD)/netlist
+LEAVES := pavic_bitcell pavic_rowdrv pavic_platedrv pavic_header pavic_core
+SCRATCH_HOME := $(abspath $(BUILD)/xschem_home)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists schematics check-schematics stimuli check-stimuli unit signoff pending test codes device-drive clean
+
+all: netlists rtl
+
+netlists: $(LEAVES:%=$(NETLIST)/%.spice)
+
+# Netlist one schematic with a scratch HOME, because xschem keeps its own settings there
+$(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
+	@mkdir -p $(NETLIST) $(SCRATCH_HOME)/.xschem
+	HOME=$(SCRATCH_HOME) xschem -n -q -x --rcfile xschem/xschemrc -o $(NETLIST) $<
+	@test -s $@ || { echo "no netlist for $<"; exit 1; }
+
+# Redraw the schematics from their device tables
+schematics:
+	$(PYTHON) xschem/draw/core.py
+	$(PYTHON) xschem/draw/leaves.py
+
+# Check that the committed schematics are what their generators draw
+check-schematics:
+	@rm -rf $(BUILD)/schematics && mkdir -p $(BUILD)/schematics
+	@cp xschem/*.sch xschem/*.sym $(BUILD)/schematics/
+	$(MAKE) -s schematics
+	@for f in $(BUILD)/schematics/*; do cmp -s $$f xschem/$$(basename $$f) || { echo "schematics: xschem/$$(basename $$f) differs from its generator"; exit 1; }; done
+	@echo "schematics: committed files match their generators"
+
+# Rewrite the committed bench stimuli
+stimuli:
+	$(PYTHON) benches/stimulus.py
+
+# Check that the committed stimuli are what the generator writes
+check-stimuli:
+	@rm -rf $(BUILD)/stimuli && mkdir -p $(BUILD)/stimuli
+	@cp -r tests/cases $(BUILD)/stimuli/committed
+	$(PYTHON) benches/stimulus.py
+	@diff -r $(BUILD)/stimuli/committed tests/cases && echo "stimuli: committed files match the generator"
+
+unit:
+	$(PYTHON) -m pytest -v tests
+
+# Run every configuration whole, then show what is still open
+signoff: all
+	@for config in $(CONFIGS); do echo "signoff: $$config"; signoff run $$config || exit 1; done
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: all check-schematics check-stimuli unit signoff pending
+
+# Drive of one nfet and one pfet at 1.8 V and 27 C, at tt and the two skewed corners
+device-drive:
+	@for corner in tt sf fs; do signoff sim signoff/pavic.toml device_drive --corner $$corner --at temp=27 | head -1; done
+
+# One conversion run at tt, printing its codes
+codes: all
+	signoff sim signoff/pavic.toml convert --corner tt
+
+clean:
+	rm -rf $(BUILD)
+
+include logic.mk

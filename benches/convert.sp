@@ -1,0 +1,15 @@
+* PAVIC convert bench, counts 0 to 16 at 160 MHz
+.option num_threads=1
+.include spice/pavic_column.spice
+.include spice/pavic_seq_cosim.spice
+.include benches/column_top.spice
+.include tests/cases/stimulus_convert.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
+run
+wrdata convert.dat v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
+.endc
+.end

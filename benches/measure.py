@@ -1,0 +1,213 @@
+#!/usr/bin/env python3
+"""Figures of the PAVIC column benches, read from the runs' wrdata tables."""
+
+import argparse
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
+CODE_BITS = 5
+READ_DELAY_NS = 1.0
+# Gated-rail decap of the header schematic (120 units of 0.315 pF), for the decap current estimate
+DECAP_PF = 37.8
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    lines = Path(path).read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty table")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: no header with a time column")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(f) for f in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+        if any(math.isnan(v) for v in values):
+            raise MeasureError(f"{path}:{number}: not a number")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if len(time) < 2 or any(b < a for a, b in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time column is short or not ascending")
+    return columns
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name}")
+    return table[name]
+
+
+def value_at(time, values, t):
+    """Linear interpolation of a sampled waveform."""
+    if t < time[0] or t > time[-1]:
+        raise MeasureError(f"time {t:.4g} s is outside the run")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= t:
+            low = middle
+        else:
+            high = middle
+    t0, t1 = time[low], time[high]
+    if t1 == t0:
+        return values[high]
+    return values[low] + (values[high] - values[low]) * (t - t0) / (t1 - t0)
+
+
+def crossings(time, values, threshold, rising=True, after=0.0):
+    """Times at which a waveform crosses a threshold in one direction."""
+    found = []
+    for i in range(1, len(time)):
+        if time[i] <= after:
+            continue
+        v0, v1 = values[i - 1], values[i]
+        if rising and v0 < threshold <= v1 or not rising and v0 > threshold >= v1:
+            found.append(time[i - 1] + (threshold - v0) * (time[i] - time[i - 1]) / (v1 - v0))
+    return found
+
+
+def worst(values, larger_is_worse=True):
+    """The worst of a list of figures; an empty list has none."""
+    if not values:
+        raise MeasureError("no figure to pick the worst of")
+    return max(values) if larger_is_worse else min(values)
+
+
+def conversions(table, expected, vdd):
+    """Code, count and start-to-done time of every expected conversion."""
+    time = column(table, "time")
+    start = column(table, "v(start)")
+    done = column(table, "v(done)")
+    bits = [column(table, f"v(code{b})") for b in range(CODE_BITS)]
+    half = vdd / 2
+    period = expected["period_ns"] * 1e-9
+    results = []
+    for conversion in expected["conversions"]:
+        e0 = conversion["e0_ns"] * 1e-9
+        starts = crossings(time, start, half, True, e0 - period)
+        dones = crossings(time, done, half, True, e0)
+        if not starts or starts[0] > e0:
+            raise MeasureError(f"no start edge before E0 at {e0 * 1e9:.2f} ns")
+        if not dones or dones[0] > e0 + 7 * period:
+            results.append({"count": conversion["count"], "code": None, "latency_ns": None})
+            continue
+        read = dones[0] + READ_DELAY_NS * 1e-9
+        code = sum((value_at(time, bits[b], read) > half) << b for b in range(CODE_BITS))
+        results.append({"count": conversion["count"], "code": code,
+                        "latency_ns": (dones[0] - starts[0]) * 1e9})
+    return results
+
+
+def code_figures(results):
+    errors = sum(r["code"] != r["count"] for r in results)
+    latencies = [r["latency_ns"] for r in results if r["latency_ns"] is not None]
+    figures = {"code_errors": errors, "conversions": len(results)}
+    if latencies:
+        figures["start_to_done_ns"] = worst(latencies)
+    return figures
+
+
+def average(time, values, t_from, t_to):
+    """Time average of a sampled waveform by the trapezoid rule."""
+    if not time[0] <= t_from < t_to <= time[-1]:
+        raise MeasureError(f"window {t_from:.4g} to {t_to:.4g} s is outside the run")
+    points = [(t_from, value_at(time, values, t_from))]
+    points += [(t, v) for t, v in zip(time, values) if t_from < t < t_to]
+    points.append((t_to, value_at(time, values, t_to)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (t_to - t_from)
+
+
+def supply_power_uw(table, vdd, vaon, t_from, t_to):
+    """Average power drawn from both rails; ngspice gives a source's current into its + node."""
+    time = column(table, "time")
+    power = [-(vdd * i_vdd + vaon * i_vaon) for i_vdd, i_vaon
+             in zip(column(table, "i(vvdd)"), column(table, "i(vvaon)"))]
+    return average(time, power, t_from, t_to) * 1e6
+
+
+def power_figures(table, expected, vdd, vaon):
+    e0 = [c["e0_ns"] * 1e-9 for c in expected["conversions"]]
+    if len(e0) < 2:
+        raise MeasureError("the power window needs two conversions")
+    t_from, t_to = e0[0], e0[-1]
+    return {"active_uw": supply_power_uw(table, vdd, vaon, t_from, t_to),
+            "conversion_rate_msps": (len(e0) - 1) / (t_to - t_from) / 1e6}
+
+
+def powerdown_figures(table, expected, vaon):
+    """Supply current in power-down and the worst stored node's distance from its rail."""
+    time = column(table, "time")
+    t_from, t_to = (t * 1e-9 for t in expected["window_ns"])
+    supply = [-(i_vdd + i_vaon) for i_vdd, i_vaon in zip(column(table, "i(vvdd)"), column(table, "i(vvaon)"))]
+    distances = []
+    for row, bit in enumerate(expected["weights"]):
+        high, low = (f"v(xcolumn.q{row})", f"v(xcolumn.xcell{row}.qb)")[::1 if bit else -1]
+        distances.append((vaon - value_at(time, column(table, high), t_to)) / vaon)
+        distances.append(value_at(time, column(table, low), t_to) / vaon)
+    vddg = column(table, "v(vddg)")
+    drift = value_at(time, vddg, t_to) - value_at(time, vddg, t_from)
+    return {"current_na": average(time, supply, t_from, t_to) * 1e9,
+            "retention_pct": worst(distances) * 100,
+            "vddg_mv": value_at(time, vddg, t_to) * 1e3,
+            "decap_current_na": abs(DECAP_PF * 1e-12 * drift / (t_to - t_from)) * 1e9}
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def environment_volts(name):
+    text = os.environ.get(name)
+    if text is None:
+        raise MeasureError(f"{name} is not set")
+    return float(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["convert", "fast", "transfer", "power", "powerdown", "wake", "pdwrite"])
+    parser.add_argument("--table", help="wrdata file (default: BENCH.dat in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        table = read_table(args.table or folder / f"{args.bench}.dat")
+        expected = json.loads((CASES / f"stimulus_{args.bench}.json").read_text())
+        vdd = environment_volts("SIGNOFF_VDD")
+        print(f"measure: {args.bench}, {len(column(table, 'time'))} samples, vdd {vdd} V")
+        if args.bench == "power":
+            figures = power_figures(table, expected, vdd, environment_volts("SIGNOFF_VAON"))
+        elif args.bench == "powerdown":
+            figures = powerdown_figures(table, expected, environment_volts("SIGNOFF_VAON"))
+        else:
+            results = conversions(table, expected, vdd)
+            for r in results:
+                print(f"measure: count {r['count']:2d} code {r['code']} start to done {r['latency_ns']}")
+            figures = code_figures(results)
+            if args.bench == "transfer":
+                figures["errors"] = figures.pop("code_errors")
+    except (MeasureError, OSError, ValueError, KeyError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,178 @@
+PAVIC core comparator error after reset
+.option num_threads=1
+
+* Bench driver: source resistance into a kit buffer on the gated rail
+.subckt drive in out vddg vss
+rsrc in a 1k
+xbuf a vss vss vddg vddg out sky130_fd_sc_hd__buf_2
+.ends
+
+* Gated rail
+vsupply vdd 0 {vdd}
+rrail vdd vddg 1
+
+* Test inputs in steps, one for each trial, set by the search below
+.param u1=0 u2=0
+
+* Clock, 160 MHz, rising edges at 3.75 + k*6.25 ns after the buffer
+vclk clk_src 0 pulse(0 {vdd} 3.61n 80p 80p 3.045n 6.25n)
+xdclk clk_src clk vddg 0 drive
+
+* Reset opens at 10 ns, closes for one period at 28.75 ns and opens again at 35 ns
+vrst rst_src 0 pwl(0 {vdd} 9.86n {vdd} 9.94n 0 28.61n 0 28.69n {vdd} 34.86n {vdd} 34.94n 0
++ 53.61n 0 53.69n {vdd})
+xdrst rst_src rst vddg 0 drive
+
+* First trial comes after a low decision: cb4 falls at 16.25 ns and returns at 22.5 ns
+vbig big_src 0 pwl(0 {vdd} 16.11n {vdd} 16.19n 0 22.36n 0 22.44n {vdd})
+xdc4 big_src cb4 vddg 0 drive
+
+* Second trial comes after a high decision: 15 rows rise at 41.25 ns and fall at 47.5 ns
+vrows rows_src 0 pwl(0 0 41.11n 0 41.19n {vdd} 47.36n {vdd} 47.44n 0)
+xdb1 rows_src bp1 vddg 0 drive
+xdb2 rows_src bp2 vddg 0 drive
+xdb3 rows_src bp3 vddg 0 drive
+xdb4 rows_src bp4 vddg 0 drive
+xdb5 rows_src bp5 vddg 0 drive
+xdb6 rows_src bp6 vddg 0 drive
+xdb7 rows_src bp7 vddg 0 drive
+xdb8 rows_src bp8 vddg 0 drive
+xdb9 rows_src bp9 vddg 0 drive
+xdb10 rows_src bp10 vddg 0 drive
+xdb11 rows_src bp11 vddg 0 drive
+xdb12 rows_src bp12 vddg 0 drive
+xdb13 rows_src bp13 vddg 0 drive
+xdb14 rows_src bp14 vddg 0 drive
+xdb15 rows_src bp15 vddg 0 drive
+
+* Row 0 is the test input. It rests at mid-rail, so the trip can be approached from both
+* sides, and moves by u1 or u2 of the rail at each trial edge.
+vin in_src 0 pwl(0 {0.5*vdd} 22.36n {0.5*vdd} 22.44n {(0.5+u1)*vdd} 28.61n {(0.5+u1)*vdd}
++ 28.69n {0.5*vdd} 47.36n {0.5*vdd} 47.44n {(0.5+u2)*vdd})
+rin in_src bp0 1k
+
+* Other plates rest in their reset state
+vlow low_src 0 0
+vhigh high_src 0 {vdd}
+xdob low_src ob vddg 0 drive
+xdc0 high_src cb0 vddg 0 drive
+xdc1 high_src cb1 vddg 0 drive
+xdc2 high_src cb2 vddg 0 drive
+xdc3 high_src cb3 vddg 0 drive
+
+* Wire-load estimates of the column
+cw_fg fg 0 10f
+cw_bp0 bp0 0 5f
+cw_bp1 bp1 0 5f
+cw_bp2 bp2 0 5f
+cw_bp3 bp3 0 5f
+cw_bp4 bp4 0 5f
+cw_bp5 bp5 0 5f
+cw_bp6 bp6 0 5f
+cw_bp7 bp7 0 5f
+cw_bp8 bp8 0 5f
+cw_bp9 bp9 0 5f
+cw_bp10 bp10 0 5f
+cw_bp11 bp11 0 5f
+cw_bp12 bp12 0 5f
+cw_bp13 bp13 0 5f
+cw_bp14 bp14 0 5f
+cw_bp15 bp15 0 5f
+cw_cb0 cb0 0 2.5f
+cw_cb1 cb1 0 3f
+cw_cb2 cb2 0 4f
+cw_cb3 cb3 0 6f
+cw_cb4 cb4 0 10f
+cw_ob ob 0 2f
+
+xcore bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15
++ cb0 cb1 cb2 cb3 cb4 ob rst clk cmp fg x1 vddg 0 pavic_core
+
+.control
+save v(fg) v(cmp) v(vddg) v(xcore.x1.ck)
+
+* Bisect both trials at once, cmp read 0.1 ns before the sampling edge
+set lo1 = -0.5
+set hi1 = 0.5
+set lo2 = -0.5
+set hi2 = 0.5
+set polarity_errors = 0
+set weak_reads = 0
+set pass = 0
+repeat 8
+  let mid1 = ($lo1 + $hi1) / 2
+  let mid2 = ($lo2 + $hi2) / 2
+  set mid1 = "$&mid1"
+  set mid2 = "$&mid2"
+  alterparam u1 = $mid1
+  alterparam u2 = $mid2
+  reset
+  tran 50p 53.7n
+  meas tran before1 find v(cmp) at=22.4n
+  meas tran read1 find v(cmp) at=28.65n
+  meas tran before2 find v(cmp) at=47.4n
+  meas tran read2 find v(cmp) at=53.65n
+  meas tran trip find v(fg) at=9.9n
+  meas tran fg_strobe find v(fg) at=26.3n
+  meas tran rail find v(vddg) at=9.9n
+  echo offset: pass $pass u1 = $mid1 cmp $&read1, u2 = $mid2 cmp $&read2
+
+  * Check the decision before each trial and the level of each read
+  if before1 > 0.5 * rail | before2 < 0.5 * rail
+    set polarity_errors = 1
+  end
+  if abs(read1 - 0.5 * rail) < 0.3 * rail | abs(read2 - 0.5 * rail) < 0.3 * rail
+    set weak_reads = 1
+  end
+
+  * Keep the half that holds the trip
+  if read1 > 0.5 * rail
+    set hi1 = $mid1
+  else
+    set lo1 = $mid1
+  end
+  if read2 > 0.5 * rail
+    set hi2 = $mid2
+  else
+    set lo2 = $mid2
+  end
+
+  * Step size from the first two passes of trial 1
+  if $pass = 0
+    set fg_zero = "$&fg_strobe"
+    set trip_v = "$&trip"
+  end
+  if $pass = 1
+    let step = abs(fg_strobe - $fg_zero) / 0.25
+    set step = "$&step"
+  end
+  let next = $pass + 1
+  set pass = "$&next"
+end
+
+* Latch delay for inputs 0.05 step past each trip, rising in trial 1 and falling in trial 2
+let over1 = ($lo1 + $hi1) / 2 + 0.05
+let over2 = ($lo2 + $hi2) / 2 - 0.05
+set over1 = "$&over1"
+set over2 = "$&over2"
+alterparam u1 = $over1
+alterparam u2 = $over2
+reset
+tran 50p 53.7n
+let half = 0.5 * v(vddg)[0]
+set half = "$&half"
+meas tran delay_rise trig v(xcore.x1.ck) val=$half td=25n rise=1 targ v(cmp) val=$half td=25n rise=1
+meas tran delay_fall trig v(xcore.x1.ck) val=$half td=50n rise=1 targ v(cmp) val=$half td=50n fall=1
+
+let error_after_low = ($lo1 + $hi1) / 2
+let error_after_high = ($lo2 + $hi2) / 2
+let error_lsb = max(abs(error_after_low), abs(error_after_high))
+let trip_v = $trip_v
+let step_mv = 1000 * $step
+let cmp_delay_ns = max(delay_rise, delay_fall) * 1e9
+let polarity_errors = $polarity_errors
+let weak_reads = $weak_reads
+print error_after_low error_after_high error_lsb
+print trip_v step_mv cmp_delay_ns polarity_errors weak_reads
+.endc
+.end

@@ -1,0 +1,15 @@
+* PAVIC transfer bench, every count and a read-back
+.option num_threads=1
+.include spice/pavic_column.spice
+.include spice/pavic_seq_cosim.spice
+.include benches/column_top.spice
+.include tests/cases/stimulus_transfer.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
+run
+wrdata transfer.dat v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
+.endc
+.end

@@ -1,0 +1,41 @@
+# PAVIC sequencer synthesis, cosimulation build and testbench
+
+BUILD ?= build
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+RTL_BUILD := $(BUILD)/rtl
+SEQ_LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SEQ_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
+
+.PHONY: rtl logic
+
+rtl: $(RTL_BUILD)/pavic_seq_syn.v $(RTL_BUILD)/pavic_seq_cosim.vvp
+
+# Synthesize to the kit's cells
+# Yosys leaves the active-high reset on flops that the kit lacks, so dfflegalize is told which ones exist.
+$(RTL_BUILD)/pavic_seq_syn.v: rtl/pavic_seq.sv logic.mk
+	@mkdir -p $(RTL_BUILD)
+	TMPDIR=/tmp yosys -q -l $(RTL_BUILD)/pavic_seq_syn.log -p "\
+	    read_liberty -lib $(SEQ_LIBERTY); \
+	    read_slang $<; \
+	    synth -top pavic_seq -flatten; \
+	    dfflegalize -cell \$$_DFF_P_ 01 -cell \$$_DFF_PN0_ 01 -cell \$$_DFF_PN1_ 01 -cell \$$_DFF_NN0_ 01; \
+	    opt -purge; \
+	    dfflibmap -liberty $(SEQ_LIBERTY) -dont_use *lpflow*; \
+	    abc -liberty $(SEQ_LIBERTY) -dont_use *lpflow* -dont_use *probe*; \
+	    opt_clean -purge; \
+	    hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	    opt_clean; \
+	    check -assert; \
+	    tee -o $(RTL_BUILD)/pavic_seq_syn.stat stat -liberty $(SEQ_LIBERTY); \
+	    write_verilog -noattr -noexpr $@"
+
+# Compile the cosimulation wrapper on the kit's functional cell models
+$(RTL_BUILD)/pavic_seq_cosim.vvp: tb/pavic_seq_cosim.sv $(RTL_BUILD)/pavic_seq_syn.v
+	iverilog -g2012 -s pavic_seq_cosim -DFUNCTIONAL -DUNIT_DELAY= -o $@ $^ \
+	    $(SEQ_CELLS)/primitives.v $(SEQ_CELLS)/sky130_fd_sc_hd.v
+
+# Run the testbench on the RTL and on the netlist
+logic: $(RTL_BUILD)/pavic_seq_syn.v
+	bash tb/run_logic.sh
+	bash tb/run_logic.sh $(RTL_BUILD)/pavic_seq_syn.v

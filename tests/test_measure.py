@@ -1,0 +1,199 @@
+"""Known-answer tests of the bench measurements."""
+
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+VDD = 1.8
+PERIOD_NS = 6.25
+
+
+def write_table(path, names, rows):
+    lines = [" ".join(["time"] + names)]
+    lines += [" ".join(f"{v:.9e}" for v in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def step(t, at, low, high):
+    return high if t >= at else low
+
+
+def conversion_table(path, events, stop_ns=200.0):
+    """Start, done and code waveforms with sharp edges: events are (start_ns, done_ns, code).
+
+    done falls 6 ns after its start edge, as the sequencer drops it once the start is taken.
+    """
+    names = ["v(start)", "v(done)"] + [f"v(code{b})" for b in range(5)]
+    times = sorted({0.0, stop_ns * 1e-9}
+                   | {t * 1e-9 for s, d, _ in events for t in (s - 0.01, s, s + 5.99, s + 6, d - 0.01, d, d + 0.01)})
+    rows = []
+    for t in times:
+        start = sum(VDD if s * 1e-9 <= t < (s + 6) * 1e-9 else 0.0 for s, _, _ in events)
+        done = 0.0
+        code = 0
+        for s, d, c in events:
+            if t >= d * 1e-9:
+                done, code = VDD, c
+            if t >= (s + 6) * 1e-9:
+                done = VDD if t >= d * 1e-9 else 0.0
+        rows.append([t, start, done] + [VDD * ((code >> b) & 1) for b in range(5)])
+    write_table(path, names, rows)
+
+
+def expected(events):
+    return {"period_ns": PERIOD_NS,
+            "conversions": [{"start_ns": s, "e0_ns": s + 5.75, "count": c} for s, _, c in events]}
+
+
+def test_known_codes_and_latency(tmp_path):
+    print("measure: codes 1, 6 and 16 with 44 ns and 41 ns start to done")
+    events = [(10.0, 54.0, 1), (70.0, 111.0, 6), (130.0, 174.0, 16)]
+    conversion_table(tmp_path / "t.dat", events)
+    table = measure.read_table(tmp_path / "t.dat")
+    results = measure.conversions(table, expected(events), VDD)
+    assert [r["code"] for r in results] == [1, 6, 16]
+    assert [round(r["latency_ns"], 3) for r in results] == [44.0, 41.0, 44.0]
+    figures = measure.code_figures(results)
+    assert figures["code_errors"] == 0
+    assert figures["start_to_done_ns"] == pytest.approx(44.0, abs=1e-3)
+
+
+def test_wrong_code_and_missing_done_count_as_errors(tmp_path):
+    events = [(10.0, 54.0, 3), (70.0, 111.0, 6)]
+    conversion_table(tmp_path / "t.dat", events, stop_ns=300.0)
+    job = expected(events)
+    job["conversions"][0]["count"] = 12
+    job["conversions"].append({"start_ns": 200.0, "e0_ns": 205.75, "count": 0})
+    rows = (tmp_path / "t.dat").read_text().splitlines()
+    table = measure.read_table(tmp_path / "t.dat")
+    table["v(start)"] = [measure.value_at(table["time"], table["v(start)"], t) for t in table["time"]]
+    assert len(rows) > 3
+    # Add a start edge at 200 ns with no done after it
+    table["time"] += [199.99e-9, 200.0e-9, 300.0e-9 + 1e-12]
+    table["v(start)"] += [0.0, VDD, VDD]
+    table["v(done)"] += [0.0, 0.0, 0.0]
+    for b in range(5):
+        table[f"v(code{b})"] += [0.0, 0.0, 0.0]
+    results = measure.conversions(table, job, VDD)
+    assert [r["code"] for r in results] == [3, 6, None]
+    assert measure.code_figures(results)["code_errors"] == 2
+
+
+@pytest.mark.parametrize("values", [[41.5, 44.25], [44.25, 41.5]])
+def test_worst_latency_in_both_orders(values):
+    results = [{"count": 1, "code": 1, "latency_ns": v} for v in values]
+    assert measure.code_figures(results)["start_to_done_ns"] == 44.25
+
+
+@pytest.mark.parametrize("values", [[0.02, 0.07], [0.07, 0.02]])
+def test_worst_retention_in_both_orders(values):
+    assert measure.worst(values) == 0.07
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+
+
+def test_power_known_answer(tmp_path):
+    print("measure: 100 uA from 1.8 V and 1 uA from 1.8 V give 181.8 uW")
+    times = [i * 1e-9 for i in range(101)]
+    rows = [[t, -100e-6, -1e-6] for t in times]
+    write_table(tmp_path / "p.dat", ["i(vvdd)", "i(vvaon)"], rows)
+    table = measure.read_table(tmp_path / "p.dat")
+    job = {"conversions": [{"e0_ns": 10.0}, {"e0_ns": 60.0}, {"e0_ns": 90.0}]}
+    figures = measure.power_figures(table, job, 1.8, 1.8)
+    assert figures["active_uw"] == pytest.approx(181.8, rel=1e-6)
+    assert figures["conversion_rate_msps"] == pytest.approx(25.0)
+
+
+def test_average_of_a_ramp():
+    time = [0.0, 1.0, 2.0, 4.0]
+    values = [0.0, 1.0, 2.0, 4.0]
+    assert measure.average(time, values, 1.0, 3.0) == pytest.approx(2.0)
+    assert measure.average(time, values, 0.5, 1.5) == pytest.approx(1.0)
+
+
+def test_powerdown_known_answer(tmp_path):
+    names = ["i(vvdd)", "i(vvaon)", "v(vddg)"]
+    weights = [1, 0] + [1] * 14
+    for row in range(16):
+        names += [f"v(xcolumn.q{row})", f"v(xcolumn.xcell{row}.qb)"]
+    rows = []
+    for i in range(301):
+        t = i * 1e-9
+        row = [t, -120e-9, -30e-9, 0.05 + 1e-6 * i]
+        for r, bit in enumerate(weights):
+            q, qb = (1.9, 0.01) if bit else (0.01, 1.98)
+            if r == 1:
+                qb = 1.8
+            row += [q, qb]
+        rows.append(row)
+    write_table(tmp_path / "pd.dat", names, rows)
+    table = measure.read_table(tmp_path / "pd.dat")
+    job = {"weights": weights, "window_ns": [100.0, 200.0]}
+    figures = measure.powerdown_figures(table, job, 1.98)
+    assert figures["current_na"] == pytest.approx(150.0)
+    assert figures["retention_pct"] == pytest.approx(100 * 0.18 / 1.98)
+    assert figures["vddg_mv"] == pytest.approx(50.2)
+    assert figures["decap_current_na"] == pytest.approx(37.8e-12 * 1e-4 / 100e-9 * 1e9)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "v(start) v(done)\n0 0\n",
+    "time v(start)\n0 0\n1e-9 abc\n",
+    "time v(start)\n0 0\n1e-9\n",
+    "time v(start)\n1e-9 0\n0 1\n",
+    "time v(start)\n0 nan\n1e-9 0\n",
+])
+def test_garbled_table_fails(tmp_path, text):
+    (tmp_path / "g.dat").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "g.dat")
+
+
+def test_command_fails_on_missing_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert measure.main(["convert"]) == 1
+    assert "measure:" in capsys.readouterr().err
+
+
+def test_command_fails_on_missing_column(tmp_path, monkeypatch):
+    write_table(tmp_path / "convert.dat", ["v(start)"], [[0.0, 0.0], [1e-9, 1.8]])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert measure.main(["convert"]) == 1
+
+
+def test_command_prints_figures(tmp_path, monkeypatch, capsys):
+    job = json.loads((measure.CASES / "stimulus_convert.json").read_text())
+    events = []
+    for c in job["conversions"]:
+        events.append((c["start_ns"], c["e0_ns"] + 6 * job["period_ns"] + 1.2, c["count"]))
+    conversion_table(tmp_path / "convert.dat", events, stop_ns=job["stop_ns"])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert measure.main(["convert"]) == 0
+    out = capsys.readouterr().out
+    assert "code_errors = 0" in out
+    assert "start_to_done_ns = 44.45" in out
+
+
+def test_transfer_names_its_figure_errors(tmp_path, monkeypatch, capsys):
+    job = json.loads((measure.CASES / "stimulus_transfer.json").read_text())
+    events = [(c["start_ns"], c["e0_ns"] + 6 * job["period_ns"] + 1.2, c["count"]) for c in job["conversions"]]
+    events[20] = (events[20][0], events[20][1], events[20][2] ^ 1)
+    conversion_table(tmp_path / "transfer.dat", events, stop_ns=job["stop_ns"])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert measure.main(["transfer"]) == 0
+    out = capsys.readouterr().out
+    assert "errors = 1" in out
+    assert "code_errors" not in out
