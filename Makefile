@@ -67,6 +67,7 @@ device-drive:
 # One conversion run at tt, printing its codes
 codes: all
 	signoff sim signoff/pavic.toml convert --corner tt
+	@grep "^measure: count" $(BUILD)/signoff/pavic.sim.convert/spec/convert/tt/post.log
 
 clean:
 	rm -rf $(BUILD)

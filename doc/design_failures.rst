@@ -57,3 +57,36 @@ Sequencer flops left unmapped
 
 Yosys left the active-high-reset flops unmapped, because sky130_fd_sc_hd has none of that polarity.
 The synthesis script names the kit's flop types to ``dfflegalize``, which adds the reset inverters, and reads the Liberty file first, so ``check -assert`` knows the cells.
+
+Reset-switch leakage at ff
+--------------------------
+
+With the low-threshold PMOS of the reset switch at L = 0.35 µm, the comparator error at ff saturated at half a step.
+Once x1 sits at a rail and fg is low, that device has zero gate drive and still leaks about 0.8 µA at ff and 85 C (W = 3 µm), which pulls fg toward x1 during the trial.
+The PMOS is now 1 µm by 1 µm, which cuts the leakage to about 3 nA at ff.
+
+Slow latch at ss
+----------------
+
+A StrongARM stage with standard-threshold inputs took 1.7 ns to decide at ss when x2 was low and x1 near 0.8 V.
+Low-threshold input devices of W = 2 µm and a tail of W = 4 µm bring this to 0.68 ns, and 0.91 ns at worst over 30 mismatch samples.
+
+Strobe delay too long
+---------------------
+
+The first strobe delay chain, with L = 1 µm devices, delayed the strobe by 2.4 ns at ss and left the latch too little of the half period.
+Three stages at L = 0.5 µm give 0.54 ns at tt and 0.81 ns at ss.
+
+inv1 drew too much current
+--------------------------
+
+Drawn as one instance with four fingers, inv1 and inv2 drew 175 µA at tt.
+Four separate units of 0.9/2.7 µm draw 137 µA for the same gm at ss.
+A single wide inv1 would trip about 23 mV below a small inv2, so inv2 is one more of the same units.
+
+Wider reset NMOS made injection worse
+-------------------------------------
+
+A reset NMOS of W = 3 µm lowered the reset time constant but moved the comparator error at ss to +0.18 step without mismatch.
+At ss the switch PMOS is nearly off at mid-rail and can't cancel the NMOS's channel charge.
+The NMOS is back at W = 2 µm, and the remaining error without mismatch is +0.08 step at ss and −0.07 step at ff.

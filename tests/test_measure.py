@@ -172,28 +172,28 @@ def test_command_fails_on_missing_column(tmp_path, monkeypatch):
     assert measure.main(["convert"]) == 1
 
 
-def test_command_prints_figures(tmp_path, monkeypatch, capsys):
-    job = json.loads((measure.CASES / "stimulus_convert.json").read_text())
-    events = []
-    for c in job["conversions"]:
-        events.append((c["start_ns"], c["e0_ns"] + 6 * job["period_ns"] + 1.2, c["count"]))
-    conversion_table(tmp_path / "convert.dat", events, stop_ns=job["stop_ns"])
+def run_on_stimulus(bench, tmp_path, monkeypatch, wrong=None):
+    """Run the command on ideal waveforms of a bench's stimulus, with one code made wrong."""
+    job = json.loads((measure.CASES / f"stimulus_{bench}.json").read_text())
+    events = [(c["start_ns"], c["e0_ns"] + 6 * job["period_ns"] + 1.2, c["count"]) for c in job["conversions"]]
+    if wrong is not None:
+        start, done, count = events[wrong]
+        events[wrong] = (start, done, count ^ 1)
+    conversion_table(tmp_path / f"{bench}.dat", events, stop_ns=job["stop_ns"])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert measure.main(["convert"]) == 0
+    return measure.main([bench])
+
+
+def test_command_prints_figures(tmp_path, monkeypatch, capsys):
+    assert run_on_stimulus("convert", tmp_path, monkeypatch) == 0
     out = capsys.readouterr().out
     assert "code_errors = 0" in out
     assert "start_to_done_ns = 44.45" in out
 
 
 def test_transfer_names_its_figure_errors(tmp_path, monkeypatch, capsys):
-    job = json.loads((measure.CASES / "stimulus_transfer.json").read_text())
-    events = [(c["start_ns"], c["e0_ns"] + 6 * job["period_ns"] + 1.2, c["count"]) for c in job["conversions"]]
-    events[20] = (events[20][0], events[20][1], events[20][2] ^ 1)
-    conversion_table(tmp_path / "transfer.dat", events, stop_ns=job["stop_ns"])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert measure.main(["transfer"]) == 0
+    assert run_on_stimulus("transfer", tmp_path, monkeypatch, wrong=20) == 0
     out = capsys.readouterr().out
     assert "errors = 1" in out
     assert "code_errors" not in out

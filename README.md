@@ -29,7 +29,29 @@ Every analog block uses the kit's 1.8 V devices and its MIM capacitor, and the c
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the sign-off run of 2026-12-19 at 22:11 UTC on commit 4f07c03, on the schematic netlists with estimated wire loads (the core is not drawn yet).
+Where a row gives one figure, it is the worst over the corners named.
+The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), sf (1.62 V, 85 C) and fs (1.62 V, 0 C).
+
+| row | limit | result | corners |
+|---|---|---|---|
+| wrong codes, counts 0, 1, 7, 8, 9, 15, 16 | 0 | 0 | all five |
+| every count 0 to 16 and a read-back | 0 errors | 0 | tt |
+| start to done, 160 MHz | 50 ns | 44.5 ns | all five, worst ss |
+| wrong codes 10 ns after wake-up | 0 | 0 | all five |
+| power-down current | 200 nA | 7.6 nA | all five, worst ff |
+| stored node's distance from its rail in power-down | 10% | 0.00003% | all five |
+| comparator error after reset | 0.3 step | 0.127 step | tt, 30 mismatch samples |
+| reset overshoot, one-unit step | 10% | 1.2% | all five, worst fs |
+| reset settling error | 0.05 step | 0.030 step | all five, worst ss |
+| active power at 20 MS/s | 600 uW | 257.9 uW, transistors only | tt |
+| logic testbench failures and unknown outputs | 0 | 0 and 0 | none |
+| power-down right after a write, read back | 0 | 0 | tt, fs |
+| stretch: start to done at 200 MHz | 40 ns | 35.8 ns, no wrong code | ss |
+| model step agreement, flow, code-error probability | | not built yet | |
+
+Both planted faults were caught.
+What is not met or not built yet is listed in `signoff/pending`, with its reason.
 
 ## Use
 
