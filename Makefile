@@ -12,7 +12,7 @@ SCRATCH_HOME := $(abspath $(BUILD)/xschem_home)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists schematics check-schematics stimuli check-stimuli unit signoff pending test codes device-drive clean
+.PHONY: all netlists schematics check-schematics stimuli check-stimuli unit signoff pending test codes device-drive plots clean
 
 all: netlists rtl
 
@@ -63,6 +63,12 @@ test: all check-schematics check-stimuli unit signoff pending
 # Drive of one nfet and one pfet at 1.8 V and 27 C, at tt and the two skewed corners
 device-drive:
 	@for corner in tt sf fs; do signoff sim signoff/pavic.toml device_drive --corner $$corner --at temp=27 | head -1; done
+
+# Redraw the datasheet's conversion plot (needs matplotlib)
+plots: all
+	signoff sim signoff/pavic.toml waveform --corner tt
+	$(PYTHON) benches/plot.py $(BUILD)/signoff/pavic.sim.waveform/spec/waveform/tt/waveform.dat doc/conversion_tt.png \
+	    --label "signoff sim of the waveform bench at tt, $$(date -u +%Y-%m-%d)"
 
 # One conversion run at tt, printing its codes
 codes: all

@@ -231,6 +231,17 @@ def powerdown_bench():
     line.write_deck(205.0, weights)
 
 
+def waveform_bench():
+    # One conversion of count 9, for the datasheet's plot of the floating node
+    line = Timeline("waveform", 6.25)
+    full = [1] * ROWS
+    load_weights(line, full)
+    line.idle(1)
+    line.convert(ones(set(range(9))), full)
+    line.idle(2)
+    line.write_deck(line.edge(line.next_edge) + 5, full)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args()
@@ -247,6 +258,8 @@ def main():
     pdwrite_bench()
     print("stimulus: powerdown")
     powerdown_bench()
+    print("stimulus: waveform")
+    waveform_bench()
 
 
 if __name__ == "__main__":

@@ -75,6 +75,14 @@ You must observe the following rules. The benches exercise each of them at its l
    * - A start given 10 ns or more after pd falls is taken.
      - pd_hold holds the sequencer in reset until the second full falling edge after pd falls, while the gated rail settles.
 
+Conversion
+----------
+
+.. image:: conversion_tt.png
+
+The plot shows one conversion of count 9 at tt, drawn by ``benches/plot.py`` (``make plots``) from a ``signoff sim`` run of the waveform bench on 2026-12-19.
+The reset opens at E0, the nine active row plates and the offset plate lift fg by 9.5 steps at the next falling edge, and the trials of 16, 8, 12, 10 and 9 leave fg half a step above its reset level at the last strobe.
+
 Power-down
 ----------
 
@@ -85,7 +93,7 @@ code and done are held low by isolation gates on vaon.
 Performance
 -----------
 
-The figures below come from the sign-off run of 2026-12-19 at 22:11 UTC on commit 4f07c03.
+The figures below come from the CI run of 2026-12-19 at 22:39 UTC (.ci/run on a clean clone of commit 0923751).
 They are from the schematic netlists with estimated wire loads, because the core is not drawn yet.
 The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), sf (1.62 V, 85 C) and fs (1.62 V, 0 C).
 
@@ -141,7 +149,13 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), sf (1.62 
      - 0.004
      - 0.001
      - 0.004
+   * - Comparator error after reset, worst of 30 mismatch samples (step)
+     - 0.3
+     - 0.127
+     - 0.205
+     - 0.174
+     - 0.197
+     - 0.080
 
 At tt alone, every count from 0 to 16 and a written pattern read back by one-hot conversions gave no error, and the column drew 257.9 µW at 20 M conversions per second, not counting the sequencer.
-The comparator error after reset was at most 0.127 step over 30 mismatch samples at tt.
 At ss with a 200 MHz clock, start to done took 35.8 ns with no wrong code.

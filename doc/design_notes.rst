@@ -114,23 +114,23 @@ The column benches include the column, the sequencer's subcircuit, the common ha
    * - convert
      - 32 back-to-back writes, eight conversions with counts 0, 1, 7, 8, 9, 15, 16 and 0, start one period ahead of its edge, a changed just after each done
      - all five
-     - up to 476
+     - up to 446
    * - transfer
      - every count from 0 to 16, then pattern 0x5A3C written and read back by 16 one-hot conversions
      - tt
-     - 1229
+     - 1186
    * - wake
      - gated rail and fg at 0 V, pd falls 1.5 ns before a falling edge, start 10 ns later, count 15
      - all five
-     - up to 76
+     - up to 71
    * - powerdown
      - pd high, clk at 160 MHz, cells holding 0xC3A5, gated rail at 0 V, average from 100 to 200 ns
      - all five
-     - up to 136
+     - up to 124
    * - offset
      - core alone, test plate bisected in eight passes after a low and after a high decision
-     - tt, 30 samples
-     - up to 17
+     - all five, 30 samples each
+     - up to 23
    * - reset
      - core alone, reset from fg at 0 V and at Vg, from ±16.5-step residuals, and a one-unit step with the reset closed
      - all five
@@ -142,15 +142,15 @@ The column benches include the column, the sequencer's subcircuit, the common ha
    * - fast
      - the convert stimulus at 200 MHz
      - ss
-     - 351
+     - 318
    * - pdwrite
      - row 3 written last, pd raised 1 ns after the next rising edge for 40 ns, then read back
      - tt, fs
-     - up to 200
+     - up to 197
    * - logic
      - the sequencer's self-checking testbench in Icarus
      - none
      - 1
 
-The wall times are from the sign-off run of 2026-12-19 at 22:11 UTC on commit 4f07c03, with eight runs sharing eight cores.
-That run took 22.6 minutes and 104 CPU-minutes in all, including the two planted faults.
+The wall times are from the CI run of 2026-12-19 at 22:39 UTC (.ci/run on a clean clone of commit 0923751), with eight runs sharing eight cores.
+The whole of .ci/run took 21.7 minutes and 130 CPU-minutes, including the two planted faults (106 s).

@@ -6,7 +6,7 @@ The first review worked concrete cases through the plan by reading and arithmeti
 A second reading of the plan and the specification found four more cases (S1 to S4).
 This table keeps each finding with its failing case, its severity, the fix, the test or run that covers it, and whether that run passes now.
 
-Unless a row says otherwise, "passes" refers to the sign-off run the sign-off run of 2026-12-19 at 22:11 UTC on commit 4f07c03, on the schematic netlists with the wire-load estimates, at the corners given.
+Unless a row says otherwise, "passes" refers to the sign-off run the CI run of 2026-12-19 at 22:39 UTC (.ci/run on a clean clone of commit 0923751), on the schematic netlists with the wire-load estimates, at the corners given.
 
 .. list-table::
    :header-rows: 1
@@ -44,9 +44,9 @@ Unless a row says otherwise, "passes" refers to the sign-off run the sign-off ru
      - The reset switch barely conducts at mid-rail at ss
      - major
      - A standard-threshold transmission gate at mid-rail at ss, 1.62 V, 0 C has 100 to 300 kΩ, so the reset time constant is 3 to 16 ns.
-     - Low-threshold transmission gate with its complementary phases made in the core. Block runs give 4.9 kΩ and a reset time constant of 0.97 ns at ss.
-     - reset (every corner), offset with 30 mismatch samples (every corner).
-     - yes: reset_startup 0.030 step worst (ss), reset_overshoot 1.2% worst (fs), cmp_error 0.127 step worst (tt, 30 samples)
+     - Low-threshold transmission gate with its complementary phases made in the core. Scratch block runs (not kept) give 4.9 kΩ and a reset time constant of 0.97 ns at ss.
+     - reset (every corner), offset with 30 mismatch samples at every corner (the limits' row at tt, the project's row cmp_error_corners at the other four).
+     - yes: reset_startup 0.030 step worst (ss), reset_overshoot 1.2% worst (fs), comparator error 0.205 step worst (ss) over 30 mismatch samples at each corner
    * - R5
      - inv1's gm collapses at ss
      - major
@@ -94,8 +94,8 @@ Unless a row says otherwise, "passes" refers to the sign-off run the sign-off ru
      - minor
      - The listed runs summed to 59 CPU-min, while every bench and fault at every corner comes to about 160.
      - Every bench is listed with its CPU time, and the faults are aimed at the short wake and logic benches.
-     - CPU times in doc/design_notes.rst, from the sign-off run of 2026-12-19 at 22:11 UTC on commit 4f07c03.
-     - yes: 22.6 min wall and 104 CPU-min for the whole run on 8 cores
+     - CPU times in doc/design_notes.rst, from the CI run of 2026-12-19 at 22:39 UTC (.ci/run on a clean clone of commit 0923751).
+     - yes: 21.7 min wall and 130 CPU-min for the whole of .ci/run on 8 cores
    * - S1
      - A running clock breaks the power-down limit through the pd_hold flops
      - major

@@ -29,7 +29,7 @@ Every analog block uses the kit's 1.8 V devices and its MIM capacitor, and the c
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-19 at 22:11 UTC on commit 4f07c03, on the schematic netlists with estimated wire loads (the core is not drawn yet).
+The figures below come from the CI run of 2026-12-19 at 22:39 UTC (.ci/run on a clean clone of commit 0923751), on the schematic netlists with estimated wire loads (the core is not drawn yet).
 Where a row gives one figure, it is the worst over the corners named.
 The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), sf (1.62 V, 85 C) and fs (1.62 V, 0 C).
 
@@ -41,7 +41,7 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), sf (1.62 
 | wrong codes 10 ns after wake-up | 0 | 0 | all five |
 | power-down current | 200 nA | 7.6 nA | all five, worst ff |
 | stored node's distance from its rail in power-down | 10% | 0.00003% | all five |
-| comparator error after reset | 0.3 step | 0.127 step | tt, 30 mismatch samples |
+| comparator error after reset | 0.3 step | 0.205 step | all five, 30 mismatch samples each, worst ss |
 | reset overshoot, one-unit step | 10% | 1.2% | all five, worst fs |
 | reset settling error | 0.05 step | 0.030 step | all five, worst ss |
 | active power at 20 MS/s | 600 uW | 257.9 uW, transistors only | tt |
@@ -71,6 +71,7 @@ make test
 ```
 
 `.ci/run` installs what it needs and calls `make test`.
+`make plots` redraws the datasheet's conversion plot and needs matplotlib as well.
 
 ## Layout of the project
 
@@ -81,5 +82,5 @@ make test
 | rtl/, tb/ | the sequencer, its testbench and cosimulation wrapper |
 | benches/ | ngspice decks, their stimulus generator and measurement script |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
-| doc/ | design review table, design notes and failures |
+| doc/ | datasheet, design review table, design notes and failures, plots |
 | tests/ | unit tests, bench stimuli in cases/, planted faults in faults/ |
