@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while the first whole column was built, with its cause and the fix that went in.
-The figures come from the block runs named in each entry, made with ``signoff sim`` on scratch benches that are not kept.
+The figures come from block benches run with ``signoff sim`` on 2026-12-19, at the corner given in each entry, on scratch decks that are not kept in the project.
 
 Plate driver too slow at ss
 ---------------------------

@@ -79,7 +79,7 @@ Skewed corners
 --------------
 
 The installed kit's sf section is fast NMOS with slow PMOS, and fs the reverse.
-``make device-drive`` runs one nfet and one pfet of W/L = 1/0.15 µm at 1.8 V and 27 C at tt, sf and fs.
+``make device-drive`` runs one nfet and one pfet of W/L = 1/0.15 µm at 1.8 V and 27 C at tt, sf and fs. The table is from its run of 2026-12-19.
 
 .. list-table::
    :header-rows: 1

@@ -38,7 +38,7 @@ Unless a row says otherwise, "passes" refers to the sign-off run the CI run of 2
      - major
      - The installed sf section is fast NMOS with slow PMOS, and fs the reverse.
      - The corners were swapped in the specification's limits: sf at 1.62 V and 85 C for the weak PMOS, fs at 1.62 V and 0 C for the write.
-     - ``make device-drive``: one nfet and one pfet of 1/0.15 µm at 1.8 V and 27 C. Against tt (475.6 µA and 183.3 µA), sf gives +8.0% NMOS and −13.3% PMOS drive, and fs gives −8.0% NMOS and +13.0% PMOS.
+     - ``make device-drive``, run on 2026-12-19: one nfet and one pfet of 1/0.15 µm at 1.8 V and 27 C. Against tt (475.6 µA and 183.3 µA), sf gives +8.0% NMOS and −13.3% PMOS drive, and fs gives −8.0% NMOS and +13.0% PMOS.
      - yes, direction confirmed
    * - R4
      - The reset switch barely conducts at mid-rail at ss
@@ -51,28 +51,28 @@ Unless a row says otherwise, "passes" refers to the sign-off run the CI run of 2
      - inv1's gm collapses at ss
      - major
      - The overdrive of inv1 falls to about 0.06 V at ss, so x1 leaves the rail too slowly on a small input.
-     - inv1 is four unit inverters sized at ss (gm 0.40 mS there), and the unit capacitor is 1.5 µm, which gives C_TOT of 367 fF at ss including the Miller term.
+     - inv1 is four unit inverters sized at ss, and the unit capacitor is 1.5 µm. Scratch block runs (not kept) give gm of 0.40 mS and C_TOT of 367 fF at ss, the Miller term included.
      - convert at ss, fast at ss, power at tt.
      - yes: convert 0 errors at ss, fast 0 errors at ss, active power 257.9 µW at tt
    * - R6
      - The trial window has no room for the bridges
      - major
      - At ss, clock-to-output, the row_en buffer, the row AND and the inverter chain need more than half a period, and XSPICE's default 1 ns bridges add more.
-     - Row and offset plates move at F0, the strobe is delayed inside the core (0.81 ns at ss), every bridge delay is given (1 ps, 50 ps ramps, one 1.0 ns clock-to-output), and row_en has a buf_8.
+     - Row and offset plates move at F0, the strobe is delayed inside the core (0.81 ns at ss in a scratch block run, not kept), every bridge delay is given (1 ps, 50 ps ramps, one 1.0 ns clock-to-output), and row_en has a buf_8.
      - convert at ss with counts 8, 15 and 16; fast at ss.
      - yes: latency 44.5 ns worst (ss), fast 35.8 ns at ss with 0 errors
    * - R7
      - Power-down leakage of the bitcells and header exceeds its allocation
      - major
      - At ff, 1.98 V, 85 C, standard pull-ups and a standard header leak 110 to 240 nA in all.
-     - High-threshold pull-ups, long pull-downs and a high-threshold header, each first checked in a one-device run (header 2.3 nA, one cell 0.045 nA at ff).
+     - High-threshold pull-ups, long pull-downs and a high-threshold header, each first checked in a one-device run (scratch one-device runs, not kept: header 2.3 nA, one cell 0.045 nA at ff).
      - powerdown (every corner).
      - yes: 7.6 nA worst (ff)
    * - R8
      - The step leaves out inv1's input capacitance and Miller term
      - major
      - Near the trip point fg also sees (1 + A1)·Cgd1, which lowers the step by 8 to 11%.
-     - C_TOT includes the Miller term, and the model is to take C_TOT from a block run. The Miller term is 3.8% of C_TOT at tt and 4.8% at ss, above the plan's 3%, because it can't be lowered further while the reset time constant stays under 1 ns at ss.
+     - C_TOT includes the Miller term, and the model is to take C_TOT from a block run. Scratch block runs (not kept) put the Miller term at 3.8% of C_TOT at tt and 4.8% at ss, above the plan's 3%, because it can't be lowered further while the reset time constant stays under 1 ns at ss.
      - model bench, not built yet.
      - open, listed in signoff/pending
    * - R9

@@ -173,7 +173,7 @@ def test_command_fails_on_missing_column(tmp_path, monkeypatch):
 
 
 def run_on_stimulus(bench, tmp_path, monkeypatch, wrong=None):
-    """Run the command on ideal waveforms of a bench's stimulus, with one code made wrong."""
+    """Run the command on ideal waveforms of a bench's stimulus, with the code of conversion `wrong` flipped."""
     job = json.loads((measure.CASES / f"stimulus_{bench}.json").read_text())
     events = [(c["start_ns"], c["e0_ns"] + 6 * job["period_ns"] + 1.2, c["count"]) for c in job["conversions"]]
     if wrong is not None:
