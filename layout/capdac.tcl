@@ -43,9 +43,8 @@ proc capdac_via {type x y} {
 }
 
 # One MIM unit: 1.5 um square, top plate contact at (x + contact, y)
-proc capdac_unit {x y plate_half_width contact} {
-    capdac_rect metal3 [expr {$x - $plate_half_width}] [expr {$y - 1.2}] \
-        [expr {$x + $plate_half_width}] [expr {$y + 1.2}]
+proc capdac_unit {x y contact} {
+    capdac_rect metal3 [expr {$x - 1.0}] [expr {$y - 1.2}] [expr {$x + 1.0}] [expr {$y + 1.2}]
     capdac_centred mimcap $x $y 1.5 1.5
     capdac_centred mimcapcontact [expr {$x + $contact}] $y 0.4 0.4
     capdac_centred metal4 [expr {$x + $contact}] $y 0.5 0.5
@@ -98,10 +97,10 @@ proc draw_capdac {x0 y0} {
     set xr [lindex $xs 8]
     set yb [lindex $ys 0]
     set yt [lindex $ys 8]
-    capdac_rect metal3 [expr {$xl - 1.4}] [expr {$yb - 1.2}] [expr {$xr + 1.4}] [expr {$yb + 1.2}]
-    capdac_rect metal3 [expr {$xl - 1.4}] [expr {$yt - 1.2}] [expr {$xr + 1.4}] [expr {$yt + 1.2}]
-    capdac_rect metal3 [expr {$xl - 1.4}] $yb [expr {$xl + 1.4}] $yt
-    capdac_rect metal3 [expr {$xr - 1.4}] $yb [expr {$xr + 1.4}] $yt
+    capdac_rect metal3 [expr {$xl - 1.4}] [expr {$yb - 1.2}] [expr {$xr + 1.4}] [expr {$yb + 1.75}]
+    capdac_rect metal3 [expr {$xl - 1.4}] [expr {$yt - 1.75}] [expr {$xr + 1.4}] [expr {$yt + 1.2}]
+    capdac_rect metal3 [expr {$xl - 1.4}] $yb [expr {$xl + 1.0}] $yt
+    capdac_rect metal3 [expr {$xr - 1.0}] $yb [expr {$xr + 1.4}] $yt
 
     # Tie each dummy top plate down to the band beside it
     for {set i 0} {$i < 9} {incr i} {
@@ -126,10 +125,8 @@ proc draw_capdac {x0 y0} {
             set name [lindex $tokens $column]
             set x [lindex $xs [expr {$column + 1}]]
             set y [lindex $ys [expr {$row + 1}]]
-            set contact 0.0
-            if {$name eq "cb0"} {set contact 0.25}
-            if {$name eq "ofs2"} {set contact -0.45}
-            capdac_unit $x $y 1.0 $contact
+            set contact [expr {$name eq "ofs2" ? -0.45 : 0.0}]
+            capdac_unit $x $y $contact
 
             # Bottom plate down to met2, lower half downwards
             if {$row <= 2} {
@@ -154,14 +151,14 @@ proc draw_capdac {x0 y0} {
     set spine_right [expr {$xr - 0.25}]
     for {set j 1} {$j < 8} {incr j} {
         set y [lindex $ys $j]
-        set y1 [expr {$y - 0.25}]
-        set y2 [expr {$y + 0.25}]
+        set y1 [expr {$y - 0.15}]
+        set y2 [expr {$y + 0.15}]
         if {$j == 4} {
-            capdac_rect metal4 $spine_left $y1 [expr {$xc - 2.0}] $y2
-            capdac_rect metal4 $xc $y1 $spine_right $y2
+            capdac_rect metal4 $spine_left $y1 [expr {$xc - 2.45}] $y2
+            capdac_rect metal4 [expr {$xc - 1.55}] $y1 $spine_right $y2
         } elseif {$j == 5} {
-            capdac_rect metal4 $spine_left $y1 [expr {$xc - 2.0}] $y2
-            capdac_rect metal4 [expr {$xc + 2.0}] $y1 $spine_right $y2
+            capdac_rect metal4 $spine_left $y1 [expr {$xc - 2.45}] $y2
+            capdac_rect metal4 [expr {$xc + 2.45}] $y1 $spine_right $y2
         } else {
             capdac_rect metal4 $spine_left $y1 $spine_right $y2
         }
@@ -179,11 +176,13 @@ proc draw_capdac {x0 y0} {
     capdac_pin fg metal4 [expr {$x_right - 0.5}] [expr {$y_exit - 0.25}] \
         $x_right [expr {$y_exit + 0.25}]
 
-    # Mid wire from the Cofs2 top plate down to the Cofs1 bottom plate, over cb0
+    # Mid wire from the Cofs2 top plate down the channel beside cb0 to the Cofs1 bottom plate
     set y_ofs1 [lindex $ys 3]
     set y_ofs2 [lindex $ys 5]
-    capdac_via via3 [expr {$xc - 0.45}] [expr {$y_ofs1 + 0.99}]
-    capdac_rect metal4 [expr {$xc - 0.6}] [expr {$y_ofs1 + 0.77}] [expr {$xc - 0.3}] $y_ofs2
+    capdac_rect metal4 [expr {$xc - 2.15}] [expr {$y_ofs2 - 0.15}] [expr {$xc - 0.2}] [expr {$y_ofs2 + 0.15}]
+    capdac_rect metal4 [expr {$xc - 2.15}] [expr {$y_ofs1 + 0.84}] [expr {$xc - 1.85}] [expr {$y_ofs2 + 0.15}]
+    capdac_rect metal4 [expr {$xc - 2.15}] [expr {$y_ofs1 + 0.84}] [expr {$xc - 0.53}] [expr {$y_ofs1 + 1.14}]
+    capdac_via via3 [expr {$xc - 0.75}] [expr {$y_ofs1 + 0.99}]
 
     # Mmid under Cofs1, its guard ring is the substrate tap
     box values [format %.3fum [expr {$xc - 0.79}]] [format %.3fum [expr {$y_ofs1 - 0.84}]] \
