@@ -74,13 +74,15 @@ proc draw_capdac {x0 y0} {
         {bp0 cb3  cb4  cb3  cb4  cb3  bp6}
         {cb4 bp2  bp3  cb4  bp4  bp5  cb4}
     }
+    # Unrelated met3 must stay 1.34 um from any MIM (capm.11), so plate wires run on met2
+    # under the plates, and the 4 um pitch leaves room for the via2 tabs
     set pitch 4.0
     set slots {-0.75 -0.25 0.25 0.75}
     set bottom_buses {cb2 cb3 cb4}
     set top_buses {cb1 cb2 cb3 cb4}
     set joins {cb4 cb3 cb2}
 
-    # Grid of 9 x 9 sites, dummies on the outer ring
+    # Set out 9 x 9 sites, dummies on the outer ring
     set xs {}
     set ys {}
     for {set i 0} {$i < 9} {incr i} {
@@ -92,7 +94,7 @@ proc draw_capdac {x0 y0} {
     set band_top [expr {[lindex $ys 8] + 1.2}]
     set y_top [expr {$band_top + 4.3}]
 
-    # Dummy ring, one met3 band that holds every dummy bottom plate
+    # Draw the dummy ring as one met3 band holding every dummy bottom plate
     set xl [lindex $xs 0]
     set xr [lindex $xs 8]
     set yb [lindex $ys 0]
@@ -117,7 +119,7 @@ proc draw_capdac {x0 y0} {
         }
     }
 
-    # Active units
+    # Draw the active units
     set tracks {}
     for {set row 0} {$row < 7} {incr row} {
         set tokens [lindex $map [expr {6 - $row}]]
@@ -128,7 +130,7 @@ proc draw_capdac {x0 y0} {
             set contact [expr {$name eq "ofs2" ? -0.45 : 0.0}]
             capdac_unit $x $y $contact
 
-            # Bottom plate down to met2, lower half downwards
+            # Drop the bottom plate to met2, lower half downwards
             if {$row <= 2} {
                 set dx [lindex $slots $row]
                 set via_y [expr {$y - 0.99}]
@@ -145,7 +147,7 @@ proc draw_capdac {x0 y0} {
         }
     }
 
-    # Row strips of fg over the top plates, split around the mid wire
+    # Run fg along each row, split where the mid wire crosses
     set xc [lindex $xs 4]
     set spine_left [expr {$xl + 0.25}]
     set spine_right [expr {$xr - 0.25}]
@@ -164,19 +166,19 @@ proc draw_capdac {x0 y0} {
         }
     }
 
-    # Spines over the side dummies, which keep them off every bottom plate
+    # Join the rows over the side dummies, away from every bottom plate
     set spine_bottom [expr {[lindex $ys 1] - 0.25}]
     set spine_top [expr {[lindex $ys 7] + 0.25}]
     capdac_rect metal4 $spine_left $spine_bottom [expr {$xl + 0.75}] $spine_top
     capdac_rect metal4 [expr {$xr - 0.75}] $spine_bottom $spine_right $spine_top
 
-    # fg exit to the right edge, between two dummies
+    # Bring fg out at the right edge, between two dummies
     set y_exit [expr {[lindex $ys 4] + $pitch / 2.0}]
     capdac_rect metal4 [expr {$xr - 0.75}] [expr {$y_exit - 0.25}] $x_right [expr {$y_exit + 0.25}]
     capdac_pin fg metal4 [expr {$x_right - 0.5}] [expr {$y_exit - 0.25}] \
         $x_right [expr {$y_exit + 0.25}]
 
-    # Mid wire from the Cofs2 top plate down the channel beside cb0 to the Cofs1 bottom plate
+    # Take mid from the Cofs2 top plate down the channel beside cb0 to the Cofs1 bottom plate
     set y_ofs1 [lindex $ys 3]
     set y_ofs2 [lindex $ys 5]
     capdac_rect metal4 [expr {$xc - 2.15}] [expr {$y_ofs2 - 0.15}] [expr {$xc - 0.2}] [expr {$y_ofs2 + 0.15}]
@@ -184,18 +186,20 @@ proc draw_capdac {x0 y0} {
     capdac_rect metal4 [expr {$xc - 2.15}] [expr {$y_ofs1 + 0.84}] [expr {$xc - 0.53}] [expr {$y_ofs1 + 1.14}]
     capdac_via via3 [expr {$xc - 0.75}] [expr {$y_ofs1 + 0.99}]
 
-    # Mmid under Cofs1, its guard ring is the substrate tap
+    # Place Mmid under Cofs1, with its guard ring as the substrate tap.
+    # The generator puts the cell's bounding box corner at the box, 0.79 um and 0.84 um
+    # from the device origin, so the origin lands on the Cofs1 centre.
     box values [format %.3fum [expr {$xc - 0.79}]] [format %.3fum [expr {$y_ofs1 - 0.84}]] \
         [format %.3fum [expr {$xc - 0.79}]] [format %.3fum [expr {$y_ofs1 - 0.84}]]
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 capdac_mmid w 0.42 l 0.15 nf 1 \
         guard 1 topc 1 botc 0 full_metal 1
 
-    # Drain to the Cofs1 bottom plate
+    # Connect the drain to the Cofs1 bottom plate
     capdac_rect metal1 [expr {$xc + 0.105}] [expr {$y_ofs1 - 0.365}] [expr {$xc + 0.62}] [expr {$y_ofs1 - 0.045}]
     capdac_via via1 [expr {$xc + 0.46}] [expr {$y_ofs1 - 0.205}]
     capdac_rect metal2 [expr {$xc + 0.11}] [expr {$y_ofs1 - 1.175}] [expr {$xc + 0.59}] [expr {$y_ofs1 - 0.045}]
 
-    # Gate to rst, which runs down on met1 under the column
+    # Run rst from the gate down on met1 under the column
     set y_rst_via [expr {$band_bottom - 0.5}]
     capdac_rect metal1 [expr {$xc - 0.145}] [expr {$y_ofs1 + 0.215}] [expr {$xc + 0.145}] [expr {$y_ofs1 + 0.75}]
     capdac_rect metal1 [expr {$xc - 0.145}] [expr {$y_ofs1 + 0.55}] [expr {$xc + 1.0}] [expr {$y_ofs1 + 0.75}]
@@ -204,7 +208,7 @@ proc draw_capdac {x0 y0} {
     capdac_rect metal2 [expr {$xc + 0.8}] $y0 [expr {$xc + 1.0}] $y_rst_via
     capdac_pin rst metal2 [expr {$xc + 0.8}] $y0 [expr {$xc + 1.0}] [expr {$y0 + 0.5}]
 
-    # Source and guard ring to vss, which also ties the dummy band
+    # Tie source and guard ring to vss and to the dummy band
     capdac_rect metal1 [expr {$xc - 1.0}] [expr {$y_ofs1 - 0.365}] [expr {$xc - 0.105}] [expr {$y_ofs1 + 0.055}]
     capdac_rect locali [expr {$xc - 0.875}] [expr {$y_ofs1 - 0.4}] [expr {$xc - 0.705}] [expr {$y_ofs1 + 0.1}]
     capdac_via mcon [expr {$xc - 0.79}] [expr {$y_ofs1 - 0.16}]
@@ -215,7 +219,7 @@ proc draw_capdac {x0 y0} {
     capdac_rect metal2 [expr {$xc - 1.45}] $y0 [expr {$xc - 1.25}] [expr {$yb + 0.3}]
     capdac_pin vss metal2 [expr {$xc - 1.45}] $y0 [expr {$xc - 1.25}] [expr {$y0 + 0.5}]
 
-    # Horizontal met1 buses above and below the array
+    # Lay out the met1 buses above and below the array
     set bus_y [dict create]
     set index 0
     foreach net $bottom_buses {
@@ -230,7 +234,7 @@ proc draw_capdac {x0 y0} {
         incr index
     }
 
-    # Tracks on met2, each to its bus or straight to its pin
+    # Run each met2 track to its bus or straight to its pin
     set bus_end [dict create]
     foreach track $tracks {
         lassign $track net x y direction
