@@ -304,14 +304,22 @@ proc draw_cmp {x0 y0} {
         cmp_bar r $pre "" $ck
         cmp_stack [cmp_x $pre r] $ck
     }
-    cmp_join prc ina1 l
-    cmp_via2 [cmp_x prc l] $pa
-    foreach device {pra prb prd} net [list $la $lb $pb] {
+    foreach device {prc pra prb prd} net [list $pa $la $lb $pb] {
         cmp_drop $device l $net
         cmp_via2 [cmp_x $device l] $net
     }
-    cmp_drop ina2 r $pa
-    cmp_via2 [cmp_x ina2 r] $pa
+
+    # Take pa out half a pitch beside each A device, as the bridges do for
+    # pb and tail, so that both inputs see the same wiring next to their gates
+    foreach input {ina1 ina2} side {l r} sign {-1 1} {
+        set stripe [cmp_x $input $side]
+        set lane [expr {$cmp_geo($input,cx) + $sign * 0.65}]
+        set y [expr {$nrow - 0.16}]
+        cmp_box metal1 [expr {$stripe - $sign * 0.115}] [expr {$nrow - 0.32}] $lane $nrow
+        cmp_via1 $lane $y
+        cmp_lane $lane $y $pa
+        cmp_via2 $lane $pa
+    }
     foreach input {ina1 inb1 inb2 ina2} side {r r l l} net [list $x2 $x1 $x1 $x2] {
         cmp_bar $side "" $input $net
         cmp_stack [cmp_x $input $side] $net
@@ -324,7 +332,7 @@ proc draw_cmp {x0 y0} {
     }
 
     # Shield the input tracks from the latch tracks, tied to the tap ring
-    set tie 16.15
+    set tie 16.4
     cmp_track $shield 1.5 $tie
     cmp_box mcon [expr {$tie - 0.085}] [expr {$ntap_top - 0.085}] [expr {$tie + 0.085}] [expr {$ntap_top + 0.085}]
     cmp_box metal1 [expr {$tie - 0.13}] [expr {$ntap_top - 0.145}] [expr {$tie + 0.13}] $shield
@@ -428,7 +436,7 @@ proc draw_cmp {x0 y0} {
     cmp_track $la [cmp_x pra l] [cmp_x pqa r]
     cmp_track $lb [cmp_x prb l] [cmp_x pqba r]
     cmp_track $pb [lindex [cmp_bridge inb1 inb2] 0] [cmp_x nlb r]
-    cmp_track $pa [cmp_x prc l] [cmp_x nla r]
+    cmp_track $pa [expr {$cmp_geo(ina1,cx) - 0.65}] [cmp_x nla r]
     cmp_track $tail [lindex [cmp_bridge ina1 inb1] 0] [lindex [cmp_bridge taila tailb] 0]
     cmp_track $x2 [cmp_x pinv2 l] [cmp_x ina2 l]
     cmp_track $x1 [cmp_x tgn r] [cmp_x inb2 l]
