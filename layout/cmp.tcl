@@ -212,7 +212,7 @@ proc draw_cmp {x0 y0} {
     set vddg 13.485
     set cmp_rails [dict create vss $vss vddg $vddg]
     set nrow 4.0
-    set ntap_top 4.685
+    set ptap_top 4.685
     set prow 11.0
     set prow_front 7.6
     set x1_lower 2.65
@@ -240,10 +240,10 @@ proc draw_cmp {x0 y0} {
     cmp_ring ntap 1.3 [expr {$prow_front - 0.785}] 10.45 $vddg top
     cmp_ring ntap 10.45 [expr {$prow - 0.785}] 19.25 $vddg top
     cmp_ring ntap 21.85 [expr {$prow - 0.785}] 40.05 $vddg top
-    cmp_ring ptap 1.3 $vss 10.45 $ntap_top bottom
-    cmp_ring ptap 10.45 $vss 16.15 $ntap_top bottom
-    cmp_ring ptap 16.15 $vss 21.85 $ntap_top bottom
-    cmp_ring ptap 21.85 $vss 40.05 $ntap_top bottom
+    cmp_ring ptap 1.3 $vss 10.45 $ptap_top bottom
+    cmp_ring ptap 10.45 $vss 16.15 $ptap_top bottom
+    cmp_ring ptap 16.15 $vss 21.85 $ptap_top bottom
+    cmp_ring ptap 21.85 $vss 40.05 $ptap_top bottom
     cmp_box metal1 1.0 [expr {$vddg - 0.3}] $right_edge [expr {$vddg + 0.3}]
     cmp_box metal1 1.0 [expr {$vss - 0.3}] $right_edge [expr {$vss + 0.3}]
 
@@ -310,7 +310,7 @@ proc draw_cmp {x0 y0} {
     }
 
     # Take pa out half a pitch beside each A device, as the bridges do for
-    # pb and tail, so that both inputs see the same wiring next to their gates
+    # pb and tail, so that both inputs see similar wiring beside their gates
     foreach input {ina1 ina2} side {l r} sign {-1 1} {
         set stripe [cmp_x $input $side]
         set lane [expr {$cmp_geo($input,cx) + $sign * 0.65}]
@@ -334,8 +334,8 @@ proc draw_cmp {x0 y0} {
     # Shield the input tracks from the latch tracks, tied to the tap ring
     set tie 16.4
     cmp_track $shield 1.5 $tie
-    cmp_box mcon [expr {$tie - 0.085}] [expr {$ntap_top - 0.085}] [expr {$tie + 0.085}] [expr {$ntap_top + 0.085}]
-    cmp_box metal1 [expr {$tie - 0.13}] [expr {$ntap_top - 0.145}] [expr {$tie + 0.13}] $shield
+    cmp_box mcon [expr {$tie - 0.085}] [expr {$ptap_top - 0.085}] [expr {$tie + 0.085}] [expr {$ptap_top + 0.085}]
+    cmp_box metal1 [expr {$tie - 0.13}] [expr {$ptap_top - 0.145}] [expr {$tie + 0.13}] $shield
     cmp_stack $tie $shield
 
     # Draw the cross-coupled pairs and the tail, also split in two halves
