@@ -109,7 +109,7 @@ class Timeline:
             lines.append(f"v{signal} {signal}_drive 0 pwl({self.pwl(signal)})")
             lines.append(f"r{signal} {signal}_drive {signal} {ohms}")
         lines += self.initial
-        lines.append(f".tran 20p {stop_ns:.1f}n")
+        lines.append(f".tran 100p {stop_ns:.1f}n")
         CASES.mkdir(parents=True, exist_ok=True)
         (CASES / f"stimulus_{self.name}.spice").write_text("\n".join(lines) + "\n")
         expected = {"generator": "benches/stimulus.py", "bench": self.name, "period_ns": self.period,
