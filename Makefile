@@ -8,13 +8,15 @@ export PDK_ROOT PDK
 BUILD := build
 NETLIST := $(BUILD)/netlist
 LEAVES := pavic_bitcell pavic_rowdrv pavic_platedrv pavic_header pavic_core
+LAYOUT := $(BUILD)/layout
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 SCRATCH_HOME := $(abspath $(BUILD)/xschem_home)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists schematics check-schematics stimuli check-stimuli unit signoff pending test codes device-drive plots clean
+.PHONY: all netlists layout schematics check-schematics stimuli check-stimuli unit signoff pending test codes device-drive plots clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(LEAVES:%=$(NETLIST)/%.spice)
 
@@ -23,6 +25,16 @@ $(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xs
 	@mkdir -p $(NETLIST) $(SCRATCH_HOME)/.xschem
 	HOME=$(SCRATCH_HOME) xschem -n -q -x --rcfile xschem/xschemrc -o $(NETLIST) $<
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
+
+layout: $(LAYOUT)/pavic_core.gds
+
+# Draw the core in Magic, from a clean folder because Magic reloads any .mag it finds there
+$(LAYOUT)/pavic_core.gds: layout/pavic_core.tcl
+	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) $(abspath $@) > pavic_core.log 2>&1 \
+	    || { tail -20 $(LAYOUT)/pavic_core.log; exit 1; }
+	@test -s $@ || { echo "no layout written"; exit 1; }
+	@tail -1 $(LAYOUT)/pavic_core.log
 
 # Redraw the schematics from their device tables
 schematics:

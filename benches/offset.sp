@@ -1,5 +1,6 @@
 PAVIC core comparator error after reset
 .option num_threads=1
+.include spice/pavic_column.spice
 
 * Bench driver: source resistance into a kit buffer on the gated rail
 .subckt drive in out vddg vss
@@ -60,30 +61,9 @@ xdc1 high_src cb1 vddg 0 drive
 xdc2 high_src cb2 vddg 0 drive
 xdc3 high_src cb3 vddg 0 drive
 
-* Wire-load estimates of the column
-cw_fg fg 0 10f
-cw_bp0 bp0 0 5f
-cw_bp1 bp1 0 5f
-cw_bp2 bp2 0 5f
-cw_bp3 bp3 0 5f
-cw_bp4 bp4 0 5f
-cw_bp5 bp5 0 5f
-cw_bp6 bp6 0 5f
-cw_bp7 bp7 0 5f
-cw_bp8 bp8 0 5f
-cw_bp9 bp9 0 5f
-cw_bp10 bp10 0 5f
-cw_bp11 bp11 0 5f
-cw_bp12 bp12 0 5f
-cw_bp13 bp13 0 5f
-cw_bp14 bp14 0 5f
-cw_bp15 bp15 0 5f
-cw_cb0 cb0 0 2.5f
-cw_cb1 cb1 0 3f
-cw_cb2 cb2 0 4f
-cw_cb3 cb3 0 6f
-cw_cb4 cb4 0 10f
-cw_ob ob 0 2f
+* Wiring from the drivers to the core
+xwires bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15
++ cb0 cb1 cb2 cb3 cb4 ob 0 pavic_wires_core
 
 xcore bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15
 + cb0 cb1 cb2 cb3 cb4 ob rst clk cmp fg x1 vddg 0 pavic_core

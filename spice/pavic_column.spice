@@ -1,33 +1,31 @@
 * PAVIC column
 
-* Estimated wire loads, to be replaced by extraction once the core is drawn
-.subckt pavic_wires_core bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 cb0 cb1 cb2 cb3 cb4 ob fg vss
-* one unit bottom plate, 40 um of met2 from its driver
-cbp0 bp0 vss 5f
-cbp1 bp1 vss 5f
-cbp2 bp2 vss 5f
-cbp3 bp3 vss 5f
-cbp4 bp4 vss 5f
-cbp5 bp5 vss 5f
-cbp6 bp6 vss 5f
-cbp7 bp7 vss 5f
-cbp8 bp8 vss 5f
-cbp9 bp9 vss 5f
-cbp10 bp10 vss 5f
-cbp11 bp11 vss 5f
-cbp12 bp12 vss 5f
-cbp13 bp13 vss 5f
-cbp14 bp14 vss 5f
-cbp15 bp15 vss 5f
-* control plates, 2 fF of feed plus 0.5 fF a unit of plate wiring
-ccb0 cb0 vss 2.5f
-ccb1 cb1 vss 3f
-ccb2 cb2 vss 4f
-ccb3 cb3 vss 6f
-ccb4 cb4 vss 10f
+* Estimated wiring from the drivers to the edge of the drawn core
+.subckt pavic_wires_core bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 cb0 cb1 cb2 cb3 cb4 ob vss
+* row plates, 40 um of met2 from the row driver
+cbp0 bp0 vss 4f
+cbp1 bp1 vss 4f
+cbp2 bp2 vss 4f
+cbp3 bp3 vss 4f
+cbp4 bp4 vss 4f
+cbp5 bp5 vss 4f
+cbp6 bp6 vss 4f
+cbp7 bp7 vss 4f
+cbp8 bp8 vss 4f
+cbp9 bp9 vss 4f
+cbp10 bp10 vss 4f
+cbp11 bp11 vss 4f
+cbp12 bp12 vss 4f
+cbp13 bp13 vss 4f
+cbp14 bp14 vss 4f
+cbp15 bp15 vss 4f
+* control and offset plates, 20 um of met2 from the plate driver
+ccb0 cb0 vss 2f
+ccb1 cb1 vss 2f
+ccb2 cb2 vss 2f
+ccb3 cb3 vss 2f
+ccb4 cb4 vss 2f
 cob ob vss 2f
-* floating node, about 100 um of met4 over the array
-cfg fg vss 10f
 .ends pavic_wires_core
 
 .subckt pavic_wires_array wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb vss
@@ -188,7 +186,7 @@ xiso4 pd_hold code_g4 vss vss vaon vaon code4 sky130_fd_sc_hd__and2b_1
 xiso_done pd_hold done_g vss vss vaon vaon done sky130_fd_sc_hd__and2b_1
 
 * Wire loads
-xwires_core bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 cb0 cb1 cb2 cb3 cb4 ob fg vss pavic_wires_core
+xwires_core bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 cb0 cb1 cb2 cb3 cb4 ob vss pavic_wires_core
 xwires_array wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb vss pavic_wires_array
 
 .ends pavic_column
