@@ -24,9 +24,12 @@ vrst rst_src 0 pwl(0 {vdd} 9.86n {vdd} 9.94n 0 28.61n 0 28.69n {vdd} 34.86n {vdd
 + 53.61n 0 53.69n {vdd})
 xdrst rst_src rst vddg 0 drive
 
-* First trial comes after a low decision: cb4 falls at 16.25 ns and returns at 22.5 ns
+* First trial comes after a low decision: cb4 falls at 16.25 ns and returns at 22.5 ns.
+* The control and offset plates have the column's own plate drivers, because a kit buffer
+* alone is too slow for the drawn 16-unit plate and would show as comparator error.
 vbig big_src 0 pwl(0 {vdd} 16.11n {vdd} 16.19n 0 22.36n 0 22.44n {vdd})
-xdc4 big_src cb4 vddg 0 drive
+xdc4 big_src ctl4 vddg 0 drive
+xplate4 ctl4 cb4 vddg 0 pavic_platedrv
 
 * Second trial comes after a high decision: 15 rows rise at 41.25 ns and fall at 47.5 ns
 vrows rows_src 0 pwl(0 0 41.11n 0 41.19n {vdd} 47.36n {vdd} 47.44n 0)
@@ -55,11 +58,16 @@ rin in_src bp0 1k
 * Other plates rest in their reset state
 vlow low_src 0 0
 vhigh high_src 0 {vdd}
-xdob low_src ob vddg 0 drive
-xdc0 high_src cb0 vddg 0 drive
-xdc1 high_src cb1 vddg 0 drive
-xdc2 high_src cb2 vddg 0 drive
-xdc3 high_src cb3 vddg 0 drive
+xdob low_src ofs vddg 0 drive
+xplate_ofs ofs ob vddg 0 pavic_platedrv
+xdc0 high_src ctl0 vddg 0 drive
+xplate0 ctl0 cb0 vddg 0 pavic_platedrv
+xdc1 high_src ctl1 vddg 0 drive
+xplate1 ctl1 cb1 vddg 0 pavic_platedrv
+xdc2 high_src ctl2 vddg 0 drive
+xplate2 ctl2 cb2 vddg 0 pavic_platedrv
+xdc3 high_src ctl3 vddg 0 drive
+xplate3 ctl3 cb3 vddg 0 pavic_platedrv
 
 * Wiring from the drivers to the core
 xwires bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15
