@@ -359,12 +359,12 @@ proc cmp_measure {cell} {
 # measured and then shifted: a pfet stands on its row with the diffusion
 # bottom at edge, an nfet hangs from its row with the diffusion top at edge.
 # The gate contact faces the routing channel (gap) or the rail (out).
-proc cmp_fet {name model width length cx edge pads} {
+proc cmp_fet {name model width length cx edge pads {options {}}} {
     global cmp_origin cmp_geo
     set pfet [string match *pfet* $model]
     set top [expr {$pfet ? $pads eq "out" : $pads eq "gap"}]
     set cell [magic::gencell_makecell sky130::$model w $width l $length nf 1 guard 0 \
-                  topc $top botc [expr {!$top}]]
+                  topc $top botc [expr {!$top}] {*}$options]
     lassign [cmp_measure $cell] diff metal
     lassign $diff dx1 dy1 dx2 dy2
     lassign $metal mx1 my1 mx2 my2
@@ -405,6 +405,14 @@ proc cmp_tap {name side {end gap}} {
         set y [expr {$cmp_geo($name,top) - 0.16}]
     }
     cmp_via1 [cmp_x $name $side] $y
+    return $y
+}
+
+# Tap a stripe that the generator left without metal1, through one mcon
+proc cmp_tap_li {name side {end gap}} {
+    set y [cmp_tap $name $side $end]
+    set x [cmp_x $name $side]
+    cmp_box mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     return $y
 }
 
@@ -506,9 +514,10 @@ proc draw_cmp {x0 y0} {
     set top_edge 14.3
     set right_edge 40.4
 
-    # Set channel tracks, top down; blocks side by side reuse a height
-    set ck 10.6; set la 9.9; set lb 9.2; set pb 8.5; set pa 7.8; set tail 7.1
-    set shield 6.4; set x2 5.7; set x1 5.0
+    # Set channel tracks, top down; blocks side by side reuse a height.
+    # ck runs between la and lb so that both see the same coupling to it.
+    set la 10.6; set ck 9.9; set lb 9.2; set pb 8.5; set pa 7.8; set tail 7.1
+    set shield 6.4; set x2 5.75; set x1 4.7
     set fg $tail
     set cmp $la; set clk $lb; set rst $pb; set q $pb; set qb $pa
     set jog $shield
@@ -551,10 +560,13 @@ proc draw_cmp {x0 y0} {
     cmp_box metal4 0.0 [expr {$fg - 0.5}] 1.0 [expr {$fg + 0.5}]
     cmp_via3 0.5 $fg
 
-    # Interleave the inv1 units with inv2 about the centre column
+    # Interleave the inv1 units with inv2 about the centre column. The inv1
+    # x1 stripes get no metal1 along their length (viadrn 0, the generator's
+    # drain is the left stripe), because its fringe to the well was most of x1.
     foreach cx $front unit {inv1a inv1b inv2 inv1c inv1d} {
-        cmp_fet p$unit sky130_fd_pr__pfet_01v8 2.7 0.15 $cx $prow_front gap
-        cmp_fet n$unit sky130_fd_pr__nfet_01v8 0.9 0.15 $cx $nrow gap
+        set options [expr {$unit eq "inv2" ? {} : {viadrn 0}}]
+        cmp_fet p$unit sky130_fd_pr__pfet_01v8 2.7 0.15 $cx $prow_front gap $options
+        cmp_fet n$unit sky130_fd_pr__nfet_01v8 0.9 0.15 $cx $nrow gap $options
         cmp_rail p$unit r
         cmp_rail n$unit r
         cmp_bar r p$unit n$unit
@@ -564,8 +576,8 @@ proc draw_cmp {x0 y0} {
             cmp_via2 [cmp_x p$unit l] $x2
         } else {
             cmp_stack [cmp_x p$unit r] $fg
-            cmp_drop p$unit l $x1_upper out
-            cmp_drop n$unit l $x1_lower out
+            cmp_lane [cmp_x p$unit l] [cmp_tap_li p$unit l out] $x1_upper
+            cmp_lane [cmp_x n$unit l] [cmp_tap_li n$unit l out] $x1_lower
         }
     }
     cmp_track $fg 0.5 [cmp_x pinv1d r]
