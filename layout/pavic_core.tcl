@@ -428,15 +428,15 @@ proc cmp_rail {name side} {
 }
 
 # Run a stripe on metal2 to a height, usually a track
-proc cmp_drop {name side y {end gap}} {
-    set y0 [cmp_tap $name $side $end]
+proc cmp_drop {name side y {end gap} {tap cmp_tap}} {
+    set y0 [$tap $name $side $end]
     cmp_lane [cmp_x $name $side] $y0 $y
 }
 
 # Join the facing stripes of a column's pfet and nfet across the channel
-proc cmp_join {pfet nfet side} {
-    set y1 [cmp_tap $pfet $side]
-    set y2 [cmp_tap $nfet $side]
+proc cmp_join {pfet nfet side {tap cmp_tap}} {
+    set y1 [$tap $pfet $side]
+    set y2 [$tap $nfet $side]
     cmp_lane [cmp_x $pfet $side] [expr {$y1 + 0.16}] [expr {$y2 - 0.16}]
 }
 
@@ -542,13 +542,14 @@ proc draw_cmp {x0 y0} {
     cmp_box metal1 1.0 [expr {$vddg - 0.3}] $right_edge [expr {$vddg + 0.3}]
     cmp_box metal1 1.0 [expr {$vss - 0.3}] $right_edge [expr {$vss + 0.3}]
 
-    # Place the reset switch next to the fg landing
-    cmp_fet tgp sky130_fd_pr__pfet_01v8_lvt 1 1 $tg $prow_front out
-    cmp_fet tgn sky130_fd_pr__nfet_01v8_lvt 2 0.15 $tg $nrow out
+    # Place the reset switch next to the fg landing, its stripes bare of metal1
+    set bare {viadrn 0 viasrc 0}
+    cmp_fet tgp sky130_fd_pr__pfet_01v8_lvt 1 1 $tg $prow_front out $bare
+    cmp_fet tgn sky130_fd_pr__nfet_01v8_lvt 2 0.15 $tg $nrow out $bare
     foreach device {tgp tgn} {
-        cmp_drop $device l $fg
+        cmp_drop $device l $fg gap cmp_tap_li
         cmp_via2 [cmp_x $device l] $fg
-        cmp_drop $device r $x1
+        cmp_drop $device r $x1 gap cmp_tap_li
         cmp_via2 [cmp_x $device r] $x1
     }
     cmp_via1 $tg $cmp_geo(tgp,pad) h
@@ -560,18 +561,17 @@ proc draw_cmp {x0 y0} {
     cmp_box metal4 0.0 [expr {$fg - 0.5}] 1.0 [expr {$fg + 0.5}]
     cmp_via3 0.5 $fg
 
-    # Interleave the inv1 units with inv2 about the centre column. The inv1
-    # x1 stripes get no metal1 along their length (viadrn 0, the generator's
+    # Interleave the inv1 units with inv2 about the centre column. The output
+    # stripes get no metal1 along their length (viadrn 0, the generator's
     # drain is the left stripe), because its fringe to the well was most of x1.
     foreach cx $front unit {inv1a inv1b inv2 inv1c inv1d} {
-        set options [expr {$unit eq "inv2" ? {} : {viadrn 0}}]
-        cmp_fet p$unit sky130_fd_pr__pfet_01v8 2.7 0.15 $cx $prow_front gap $options
-        cmp_fet n$unit sky130_fd_pr__nfet_01v8 0.9 0.15 $cx $nrow gap $options
+        cmp_fet p$unit sky130_fd_pr__pfet_01v8 2.7 0.15 $cx $prow_front gap {viadrn 0}
+        cmp_fet n$unit sky130_fd_pr__nfet_01v8 0.9 0.15 $cx $nrow gap {viadrn 0}
         cmp_rail p$unit r
         cmp_rail n$unit r
         cmp_bar r p$unit n$unit
         if {$unit eq "inv2"} {
-            cmp_join p$unit n$unit l
+            cmp_join p$unit n$unit l cmp_tap_li
             cmp_stack [cmp_x p$unit r] $x1
             cmp_via2 [cmp_x p$unit l] $x2
         } else {
@@ -584,11 +584,13 @@ proc draw_cmp {x0 y0} {
 
     # The inv1 drains are collected above and below the rows, so that no x1
     # wire runs beside an fg gate bar in the channel (Miller capacitance).
-    cmp_tap tgp r out
+    cmp_tap_li tgp r out
     cmp_lane [cmp_x tgp r] $cmp_geo(tgp,top) $x1_upper
     cmp_box metal2 [expr {[cmp_x tgp r] - 0.13}] [expr {$x1_upper - 0.13}] \
         [expr {[cmp_x pinv1d l] + 0.13}] [expr {$x1_upper + 0.13}]
-    cmp_via1 [cmp_x tgn r] $x1_lower
+    set x [cmp_x tgn r]
+    cmp_via1 $x $x1_lower
+    cmp_box mcon [expr {$x - 0.085}] [expr {$x1_lower - 0.085}] [expr {$x + 0.085}] [expr {$x1_lower + 0.085}]
     cmp_box metal2 [expr {[cmp_x tgn r] - 0.13}] [expr {$x1_lower - 0.13}] \
         [expr {[cmp_x ninv1d l] + 0.13}] [expr {$x1_lower + 0.13}]
 
