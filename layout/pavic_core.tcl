@@ -517,7 +517,7 @@ proc draw_cmp {x0 y0} {
     # Set channel tracks, top down; blocks side by side reuse a height.
     # ck runs between la and lb so that both see the same coupling to it.
     set la 10.6; set ck 9.9; set lb 9.2; set pb 8.5; set pa 7.8; set tail 7.1
-    set shield 6.4; set x2 5.75; set x1 4.7
+    set shield 6.4; set x2 5.75; set x1 4.7; set ck_low 5.0
     set fg $tail
     set cmp $la; set clk $lb; set rst $pb; set q $pb; set qb $pa
     set jog $shield
@@ -597,7 +597,7 @@ proc draw_cmp {x0 y0} {
     # Place the latch input pair A B B A in its own ring, under the precharge
     # devices. Mina and Minb are each drawn as two 1 um halves, which LVS
     # merges back into the schematic's 2 um devices.
-    foreach cx $quad pre {prc pra prb prd} input {ina1 inb1 inb2 ina2} {
+    foreach cx $quad pre {prc prb pra prd} input {ina1 inb1 inb2 ina2} {
         cmp_fet $pre sky130_fd_pr__pfet_01v8 0.42 0.15 $cx $prow gap
         cmp_fet $input sky130_fd_pr__nfet_01v8_lvt 1 0.15 $cx $nrow gap
         cmp_rail $pre r
@@ -657,10 +657,13 @@ proc draw_cmp {x0 y0} {
     }
     cmp_rail taila l
     cmp_rail tailb r
-    foreach nfet {taila tailb} {
-        cmp_bar r "" $nfet $ck
-        cmp_stack [cmp_x $nfet r] $ck
-    }
+    # Feed the tail from a low ck track; the tailb bar also carries ck up to
+    # the precharge track, so that track stops at the tail
+    cmp_bar r "" taila $ck_low
+    cmp_stack [cmp_x taila r] $ck_low
+    cmp_bar r "" tailb $ck
+    cmp_stack [cmp_x tailb r] $ck
+    cmp_stack [cmp_x tailb r] $ck_low
     lassign [cmp_bridge taila tailb] x y
     cmp_via1 $x $y
     cmp_lane $x $y $tail
@@ -709,7 +712,7 @@ proc draw_cmp {x0 y0} {
         cmp_via1 $gate $jog h
         cmp_box metal2 $gate [expr {$jog - 0.13}] [cmp_x p$driver l] [expr {$jog + 0.13}]
     }
-    cmp_via2 [cmp_x pdl5 l] $ck
+    cmp_via2 [cmp_x pdl5 l] $ck_low
     cmp_stack [cmp_x pdl1 r] $clk
 
     # Draw the reset phases far from fg. rstb and rsti reach the switch along
@@ -732,7 +735,8 @@ proc draw_cmp {x0 y0} {
     cmp_box metal2 [expr {$tg - 0.13}] 0.0 [expr {[cmp_x prst2 l] + 0.13}] 0.3
 
     # Run the channel tracks
-    cmp_track $ck [cmp_x prc r] [cmp_x pdl5 l]
+    cmp_track $ck [cmp_x prc r] [cmp_x tailb r]
+    cmp_track $ck_low [cmp_x taila r] [cmp_x pdl5 l]
     cmp_track $la [cmp_x pra l] [cmp_x pqa r]
     cmp_track $lb [cmp_x prb l] [cmp_x pqba r]
     cmp_track $pb [lindex [cmp_bridge inb1 inb2] 0] [cmp_x nlb r]
