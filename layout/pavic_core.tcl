@@ -596,7 +596,8 @@ proc draw_cmp {x0 y0} {
 
     # Place the latch input pair A B B A in its own ring, under the precharge
     # devices. Mina and Minb are each drawn as two 1 um halves, which LVS
-    # merges back into the schematic's 2 um devices.
+    # merges back into the schematic's 2 um devices. The lb precharge column
+    # sits left of the la one, so that both tracks run beside ck for the same length.
     foreach cx $quad pre {prc prb pra prd} input {ina1 inb1 inb2 ina2} {
         cmp_fet $pre sky130_fd_pr__pfet_01v8 0.42 0.15 $cx $prow gap
         cmp_fet $input sky130_fd_pr__nfet_01v8_lvt 1 0.15 $cx $nrow gap
