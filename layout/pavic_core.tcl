@@ -565,8 +565,8 @@ proc draw_cmp {x0 y0} {
     # stripes get no metal1 along their length (viadrn 0, the generator's
     # drain is the left stripe), because its fringe to the well was most of x1.
     foreach cx $front unit {inv1a inv1b inv2 inv1c inv1d} {
-        cmp_fet p$unit sky130_fd_pr__pfet_01v8 2.7 0.15 $cx $prow_front gap {viadrn 0}
-        cmp_fet n$unit sky130_fd_pr__nfet_01v8 0.9 0.15 $cx $nrow gap {viadrn 0}
+        cmp_fet p$unit sky130_fd_pr__pfet_01v8 3.3 0.15 $cx $prow_front gap {viadrn 0}
+        cmp_fet n$unit sky130_fd_pr__nfet_01v8 1.1 0.15 $cx $nrow gap {viadrn 0}
         cmp_rail p$unit r
         cmp_rail n$unit r
         cmp_bar r p$unit n$unit
@@ -700,7 +700,7 @@ proc draw_cmp {x0 y0} {
 
     # Draw the strobe delay, clk entering at the right
     foreach cx $delay stage {dl5 dl4 dl3 dl2 dl1} pwidth {2 0.84 0.84 0.84 0.84} \
-        nwidth {1 0.42 0.42 0.42 0.42} length {0.15 0.15 0.5 0.5 0.5} {
+        nwidth {1 0.42 0.42 0.42 0.42} length {0.15 0.15 0.15 0.15 0.5} {
         cmp_fet p$stage sky130_fd_pr__pfet_01v8 $pwidth $length $cx $prow gap
         cmp_fet n$stage sky130_fd_pr__nfet_01v8 $nwidth $length $cx $nrow gap
         cmp_rail p$stage r
