@@ -76,11 +76,13 @@ test: all check-schematics check-stimuli unit signoff pending
 device-drive:
 	@for corner in tt sf fs; do signoff sim signoff/pavic.toml device_drive --corner $$corner --at temp=27 | head -1; done
 
-# Redraw the datasheet's conversion plot (needs matplotlib)
+# Redraw the datasheet's conversion and layout plots (needs matplotlib)
 plots: all
 	signoff sim signoff/pavic.toml waveform --corner tt
 	$(PYTHON) benches/plot.py $(BUILD)/signoff/pavic.sim.waveform/spec/waveform/tt/waveform.dat doc/conversion_tt.png \
 	    --label "signoff sim of the waveform bench at tt, $$(date -u +%Y-%m-%d)"
+	$(PYTHON) benches/plot_layout.py $(LAYOUT)/pavic_core.gds doc/core_layout.png \
+	    --label "make layout at commit $$(git rev-parse --short HEAD)"
 
 # One conversion run at tt, printing its codes
 codes: all
