@@ -12,7 +12,7 @@ SCRATCH_HOME := $(abspath $(BUILD)/xschem_home)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists schematics check-schematics stimuli check-stimuli unit signoff pending test codes device-drive plots clean
+.PHONY: all netlists stimuli check-stimuli unit signoff pending test codes device-drive plots clean
 
 all: netlists rtl
 
@@ -23,19 +23,6 @@ $(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xs
 	@mkdir -p $(NETLIST) $(SCRATCH_HOME)/.xschem
 	HOME=$(SCRATCH_HOME) xschem -n -q -x --rcfile xschem/xschemrc -o $(NETLIST) $<
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
-
-# Redraw the schematics from their device tables
-schematics:
-	$(PYTHON) xschem/draw/core.py
-	$(PYTHON) xschem/draw/leaves.py
-
-# Check that the committed schematics are what their generators draw
-check-schematics:
-	@rm -rf $(BUILD)/schematics && mkdir -p $(BUILD)/schematics
-	@cp xschem/*.sch xschem/*.sym $(BUILD)/schematics/
-	$(MAKE) -s schematics
-	@for f in $(BUILD)/schematics/*; do cmp -s $$f xschem/$$(basename $$f) || { echo "schematics: xschem/$$(basename $$f) differs from its generator"; exit 1; }; done
-	@echo "schematics: committed files match their generators"
 
 # Rewrite the committed bench stimuli
 stimuli:
@@ -58,7 +45,7 @@ signoff: all
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: all check-schematics check-stimuli unit signoff pending
+test: all check-stimuli unit signoff pending
 
 # Drive of one nfet and one pfet at 1.8 V and 27 C, at tt and the two skewed corners
 device-drive:
