@@ -168,6 +168,21 @@ def powerdown_figures(table, expected, vaon):
             "decap_current_na": abs(DECAP_PF * 1e-12 * drift / (t_to - t_from)) * 1e9}
 
 
+def peak_supply_ma(table, window_ns, source="i(vvdd)"):
+    """Largest current drawn from a supply within a window; a drawn current is negative in ngspice."""
+    if not window_ns:
+        raise MeasureError("no window for the peak current")
+    time = column(table, "time")
+    current = column(table, source)
+    t_from, t_to = (t * 1e-9 for t in window_ns)
+    if not time[0] <= t_from < t_to <= time[-1]:
+        raise MeasureError(f"window {t_from:.4g} to {t_to:.4g} s is outside the run")
+    drawn = [-i for t, i in zip(time, current) if t_from <= t <= t_to]
+    if not drawn:
+        raise MeasureError("no sample in the peak current window")
+    return max(drawn) * 1e3
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
@@ -202,6 +217,8 @@ def main(argv=None):
             figures = code_figures(results)
             if args.bench == "transfer":
                 figures["errors"] = figures.pop("code_errors")
+            if args.bench == "wake":
+                figures["peak_vdd_ma"] = peak_supply_ma(table, expected["window_ns"])
     except (MeasureError, OSError, ValueError, KeyError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

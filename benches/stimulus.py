@@ -185,7 +185,7 @@ def power_bench():
 def stored_weights(line, weights):
     # Start the bitcells holding their weights, as after a long power-down
     for row, bit in enumerate(weights):
-        line.initial.append(f".ic v(xcolumn.q{row})={{vdd*{bit}}} v(xcolumn.xcell{row}.{COMPLEMENT})={{vdd*{1 - bit}}}")
+        line.initial.append(f".ic v(xcolumn.q{row})={{vaon*{bit}}} v(xcolumn.xcell{row}.{COMPLEMENT})={{vaon*{1 - bit}}}")
 
 
 def wake_bench():
@@ -197,6 +197,8 @@ def wake_bench():
     stored_weights(line, weights)
     line.initial.append(".ic v(vddg)=0 v(fg)=0")
     line.notes.append(f"pd falls at {release} ns from a long power-down, start 10 ns later")
+    line.notes.append("peak supply current taken from pd falling to the start edge")
+    line.window_ns = (release, release + 10.0)
     line.convert([1] * ROWS, weights, start_ns=release + 10.0)
     line.idle(2)
     line.write_deck(line.edge(line.next_edge) + 5, weights)

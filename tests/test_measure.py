@@ -197,3 +197,72 @@ def test_transfer_names_its_figure_errors(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "errors = 1" in out
     assert "code_errors" not in out
+
+
+def supply_table(path, spikes, stop_ns=100.0):
+    """i(vvdd) at -1 mA with triangular spikes of 2 ns base: spikes are (centre_ns, current_a)."""
+    rows = []
+    for i in range(int(stop_ns * 4) + 1):
+        t = i * 0.25e-9
+        current = -1e-3
+        for centre, height in spikes:
+            current += height * max(0.0, 1.0 - abs(t - centre * 1e-9) / 1e-9)
+        rows.append([t, current])
+    write_table(path, ["i(vvdd)"], rows)
+    return measure.read_table(path)
+
+
+def test_peak_current_known_answer(tmp_path):
+    print("measure: an 11 mA spike on 1 mA inside the window, larger ones outside or returned")
+    table = supply_table(tmp_path / "w.dat", [(40.0, -11e-3), (45.0, 20e-3), (80.0, -40e-3)])
+    assert measure.peak_supply_ma(table, [30.0, 50.0]) == pytest.approx(12.0)
+
+
+def test_peak_current_is_the_drawn_direction(tmp_path):
+    table = supply_table(tmp_path / "w.dat", [(40.0, 5e-3)])
+    assert measure.peak_supply_ma(table, [30.0, 50.0]) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("window", [None, [], [90.0, 120.0], [50.0, 30.0]])
+def test_peak_current_needs_a_window_inside_the_run(tmp_path, window):
+    table = supply_table(tmp_path / "w.dat", [(40.0, -11e-3)])
+    with pytest.raises(measure.MeasureError):
+        measure.peak_supply_ma(table, window)
+
+
+def test_peak_current_needs_its_column(tmp_path):
+    write_table(tmp_path / "w.dat", ["v(vddg)"], [[0.0, 0.0], [100e-9, 1.8]])
+    table = measure.read_table(tmp_path / "w.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.peak_supply_ma(table, [30.0, 50.0])
+
+
+def wake_table(path, spike_a):
+    """Ideal codes of the wake stimulus, with i(vvdd) at -1 mA and a spike 2 ns after pd falls."""
+    job = json.loads((measure.CASES / "stimulus_wake.json").read_text())
+    events = [(c["start_ns"], c["e0_ns"] + 6 * job["period_ns"] + 1.2, c["count"]) for c in job["conversions"]]
+    conversion_table(path, events, stop_ns=job["stop_ns"])
+    table = measure.read_table(path)
+    release = job["window_ns"][0] * 1e-9
+    names = [name for name in table if name != "time"]
+    times = sorted(set(table["time"]) | {release + i * 0.25e-9 for i in range(40)})
+    rows = []
+    for t in times:
+        current = -1e-3 + spike_a * max(0.0, 1.0 - abs(t - release - 2e-9) / 1e-9)
+        rows.append([t] + [measure.value_at(table["time"], table[name], t) for name in names] + [current])
+    write_table(path, names + ["i(vvdd)"], rows)
+
+
+def test_wake_command_prints_peak_current(tmp_path, monkeypatch, capsys):
+    print("measure: the wake command on ideal codes with a 24 mA spike on 1 mA after pd falls")
+    wake_table(tmp_path / "wake.dat", -24e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert measure.main(["wake"]) == 0
+    out = capsys.readouterr().out
+    assert "code_errors = 0" in out
+    assert "peak_vdd_ma = 25" in out
+
+
+def test_wake_command_fails_without_supply_current(tmp_path, monkeypatch):
+    assert run_on_stimulus("wake", tmp_path, monkeypatch) == 1
