@@ -31,11 +31,12 @@ C {devices/lab_pin.sym} 820 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
 T {gate driver input stage} 870 -40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 0 0 0 {name=MPG2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=vaon}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=pdb}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 lab=hgate}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=vaon}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=vdd}
 T {turns the header off, not time critical} 1270 -40 0 0 0.15 0.15 {}
+T {On vdd, so the header gate reaches its source when vaon is below vdd} 1270 -70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MNG2 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l17 lab=hgate}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=pdb}
