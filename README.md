@@ -55,7 +55,7 @@ What is not met or not built yet is listed in `signoff/pending`, with its reason
 
 ## Use
 
-You need the SKY130 kit under `$PDK_ROOT` (sky130A), xschem, ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Python 3 with pytest, and the `signoff` command, the project's sign-off tool.
+You need the SKY130 kit under `$PDK_ROOT` (sky130A), xschem, ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout, Python 3 with pytest, and the `signoff` command, the project's sign-off tool.
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
 
 Run one whole-column conversion bench at tt and print its codes:
@@ -70,8 +70,14 @@ Build everything from source, run the project's own tests and every sign-off con
 make test
 ```
 
+Draw the core (capacitor array, reset switch and comparator) into `build/layout/pavic_core.gds`:
+
+```
+make layout
+```
+
 `.ci/run` installs what it needs and calls `make test`.
-`make plots` redraws the datasheet's conversion plot and needs matplotlib as well.
+`make plots` redraws the datasheet's conversion and layout plots and needs matplotlib as well.
 
 ## Layout of the project
 
@@ -79,8 +85,9 @@ make test
 |---|---|
 | xschem/ | leaf schematics and symbols |
 | spice/ | the hand-written column and the sequencer's cosimulation subcircuit |
+| layout/ | the core's layout script, for Magic |
 | rtl/, tb/ | the sequencer, its testbench and cosimulation wrapper |
-| benches/ | ngspice decks, their stimulus generator and measurement script |
-| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
+| benches/ | ngspice decks, their stimulus generator, measurement script and plot scripts |
+| signoff/ | the sign-off configurations of the column and the drawn core, the locked limits copies and the pending list |
 | doc/ | datasheet, design review table, design notes and failures, plots |
 | tests/ | unit tests, bench stimuli in cases/, planted faults in faults/ |
