@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first whole column was built, with its cause and the fix that went in.
-The figures come from block benches run with ``signoff sim`` on 2026-12-19, at the corner given in each entry, on scratch decks that are not kept in the project.
+Each entry is a failure met while the column was built, with its cause and the fix that went in.
+The entries up to the wider reset NMOS come from the first build, from block benches run with ``signoff sim`` on 2026-12-19 on scratch decks that are not kept in the project.
+The later entries come from the drawn core, and each names its run.
 
 Plate driver too slow at ss
 ---------------------------
@@ -90,3 +91,71 @@ Wider reset NMOS made injection worse
 A reset NMOS of W = 3 µm lowered the reset time constant but moved the comparator error at ss to +0.18 step without mismatch.
 At ss the switch PMOS is nearly off at mid-rail and can't cancel the NMOS's channel charge.
 The NMOS is back at W = 2 µm, and the remaining error without mismatch is +0.08 step at ss and −0.07 step at ff.
+
+Transfer bench over the run limit on a slower host
+--------------------------------------------------
+
+On another host of this kind, with three unrelated runs beside CI, the transfer bench had not finished within signoff's 30-minute run limit, so the typical-corner function row had no value and CI failed.
+It had taken 1186 s on the developers' host.
+Three settings made every column bench slow: ``.tran 20p`` capped the time step at 20 ps even where nothing moved, the sparse solver was used, and XSPICE lowers trtol from 7 to 1 for the whole circuit whenever a bridge or d_cosim is present.
+The stimulus now asks for ``.tran 100p``, and the column's configuration selects KLU and sets ``xtrtol=7``.
+On a copy of the convert bench at tt (scratch runs of 2026-12-20, schematic core), the run time fell from 804 s to 294 s with KLU and the 100 ps cap, and to 141 s with trtol restored.
+fg at all 96 strobes stayed within 0.58 mV of the 20 ps run and the latency within 0.02 ns.
+The core's own benches keep trapezoidal integration at their 50 ps cap, because a scratch run of the offset bench moved the error by 0.035 step at 100 ps and by 0.008 step with gear.
+
+Small li1 squares on the mid-node NMOS's guard ring
+---------------------------------------------------
+
+The first array had two li1 squares of 0.17 µm under the mcons on the guard ring of the mid-node NMOS, and Magic's full rules flagged li.6 (minimum area), which Magic checks in each cell on its own.
+An li1 patch of 0.17 × 0.5 µm under each mcon cleared it.
+
+Unit under the mid wire lost part of its fg coupling
+----------------------------------------------------
+
+In the first array the mid wire crossed cb0's unit, so cb0's fg strip covered only half of it and cb0 coupled 0.200 fF to fg against about 0.31 fF for every other unit, about 2% of a unit light.
+The mid wire now runs down the channel beside cb0, which gives cb0 0.304 fF.
+
+Stale cells in the layout folder
+--------------------------------
+
+A second drawing of the comparator failed DRC with overlapping contacts, because Magic reloaded the previous run's .mag from its working folder and the new devices were drawn over the old ones.
+``make layout`` now draws into an emptied folder.
+
+fg to x1 coupling in the first comparator
+-----------------------------------------
+
+The first clean comparator coupled fg to x1 by 2.50 fF, because each inv1 drain stripe ran 3.2 µm beside its fg gate bar.
+The inv1 drains now go to met2 buses above and below the rows, which gave 1.62 fF, and later layouts 1.4 fF.
+
+Kickback imbalance between the latch inputs
+-------------------------------------------
+
+x2 saw 0.70 fF from the latch's tail and pa, while x1 saw 0.48 fF from pb and the tail.
+pa is now taken out half a pitch beside each A half of the input pair, as pb and the tail already were, giving 0.66 fF against 0.60 fF.
+
+Comparator error after reset with the core extracted
+----------------------------------------------------
+
+With the core first extracted, a nominal run of the offset bench at ss gave an error of 0.35 step after a low decision (``signoff sim signoff/pavic.toml offset --corner ss --samples 0`` at commit 7050c94), against 0.127 on the schematic, and the limit is 0.3 step for the worst of 30 mismatch samples.
+Three causes were found on copies of the extracted netlist.
+The bench drove the 16-unit plate through a kit buffer, which is too weak for the drawn plate and its 61 fF of wiring, so fg took 2.5 ns to settle after each trial edge.
+x1 carried 11.5 fF of wiring where the schematic had none, and deleting it alone brought the error to 0.18 step.
+The strobe chain's wiring delayed the strobe at ss from 0.85 ns to 1.64 ns after the falling clock edge, and the latch did not always finish before cmp was read.
+The bench now drives the control and offset plates through the column's own plate drivers (0.21 step), the comparator's layout was tightened (0.18 step), two strobe delay stages were shortened to L = 0.15 µm (0.16 step), and the inv1 and inv2 units were widened from 0.9/2.7 µm to 1.1/3.3 µm (0.14 step).
+With 30 mismatch samples at ss the worst error is 0.240 step (``signoff sim signoff/pavic.toml offset --corner ss`` at commit a655d68).
+
+Reset settling margin at ss with the core extracted
+---------------------------------------------------
+
+The drawn core added 27 fF of wiring to fg, so the reset took longer to settle a 16.5-step residual within one period at ss: 0.046 step at commit 7050c94 and 0.055 step once the strobe stages were shortened (``signoff sim signoff/pavic_core.toml reset --corner ss``), against 0.05.
+A copy of the extracted netlist with a 4 µm reset NMOS gave 0.045 step, and a 2 µm reset PMOS changed nothing, so the switch was left as it is.
+The wider inv1 units (1.1/3.3 µm) raise gm by about a fifth and gave 0.025 step.
+They add about 20% to the comparator's share of the active power.
+
+Header leakage with vaon below vdd
+----------------------------------
+
+With vdd at 1.98 V, vaon at 1.62 V, ff and 85 C, the column drew 8.0 µA in power-down against 200 nA (``signoff sim`` of the powerdown bench with ``--at vaon=1.62`` on a scratch configuration).
+The header gate driver ran on vaon, so in power-down the gate of the 400 µm high-threshold header sat 0.36 V below its source and the header leaked.
+The gate pull-up now has its source and body on vdd, and the same case draws 17.8 nA (project row pd_current_vaon_low).
+

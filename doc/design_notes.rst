@@ -6,7 +6,8 @@ Column
 
 The column is the hand-written netlist ``spice/pavic_column.spice``.
 It places the five leaf blocks drawn in xschem, the kit buffers after the sequencer's bridges, the word-line gates (sky130_fd_sc_hd__nor2b_1, so a word line is wsel AND NOT clk), 16 word-line clamps and six isolation gates on vaon, and the two bitline drivers.
-The wire loads of the floating node, the plates, the word lines and the bitlines are estimates, kept in the subcircuits ``pavic_wires_core`` and ``pavic_wires_array`` outside the leaves, until the core is drawn and extracted.
+The core (capacitor array, reset switch and comparator) is drawn, and every bench simulates its extracted netlist.
+The wiring from the row and plate drivers to the edge of the core, the word lines and the bitlines are estimates, kept in the subcircuits ``pavic_wires_core`` and ``pavic_wires_array`` outside the leaves.
 
 The sequencer is synthesized to sky130_fd_sc_hd and runs in Icarus through d_cosim (``spice/pavic_seq_cosim.spice``).
 Its clock-to-output is modelled once, as the 1.0 ns delay of the d_cosim instance.
@@ -16,8 +17,201 @@ The wrapper scrambles the sequencer's registers at power-on and whenever the gat
 Leaf schematics
 ---------------
 
-The schematics in ``xschem/`` are drawn by ``xschem/draw/core.py`` and ``xschem/draw/leaves.py`` from their device tables, each device with the reason for its size beside it.
-Edit a table and run ``make schematics``. ``make test`` checks that the committed schematics are what the generators draw.
+The schematics in ``xschem/`` are the source, edited in xschem or as xschem text, and each device has the reason for its size written beside it.
+The comparator is drawn along its signal path (fg, inv1, x1, inv2, x2, the StrongARM latch, the SR latch and cmp), with the reset gate between fg and x1 and the strobe delay from clk to ck.
+Supplies are labels.
+
+The header's gate pull-up (MPG2) sits on vdd, not on vaon, so the header is fully off in power-down whatever the always-on rail does.
+With it on vaon, ff at 1.98 V and 85 C with vaon at 1.62 V drew 8.0 µA in power-down, because the 400 µm header saw 0.36 V of gate drive.
+
+Core layout
+-----------
+
+``layout/pavic_core.tcl`` draws the core in Magic (``make layout`` writes ``build/layout/pavic_core.gds``).
+The MOSFETs come from the kit's device generators, and the MIM units are painted, because Magic's MIM generator refuses a side under 2 µm.
+The core is 80.8 × 44.5 µm: the capacitor array on the left and the comparator to its right, with fg crossing between them on met4.
+
+.. image:: core_layout.png
+
+The array is a 9 × 9 grid at a 4 µm pitch.
+The 49 active units fill the inner 7 × 7 in the map below (top row first), and the outer ring holds 32 dummy units whose plates are both tied to vss.
+Each control group and the group of row units is symmetric about both axes, so every centroid lies on cb0, and the offset pair sits on the vertical axis above and below it.
+
+.. code-block:: text
+
+   cb4  bp10 bp11 cb4  bp12 bp13 cb4
+   bp8  cb3  cb4  cb3  cb4  cb3  bp14
+   bp9  cb4  cb2  ofs2 cb2  cb4  bp15
+   cb4  cb3  cb1  cb0  cb1  cb3  cb4
+   bp1  cb4  cb2  ofs1 cb2  cb4  bp7
+   bp0  cb3  cb4  cb3  cb4  cb3  bp6
+   cb4  bp2  bp3  cb4  bp4  bp5  cb4
+
+ofs1 is Cofs1 (fg over mid) and ofs2 is Cofs2 (mid over ob). The NMOS that holds mid in reset sits under ofs1.
+fg runs on 0.3 µm met4 strips along each row of units, joined by two spines over the side dummies, so no fg metal lies over a bottom plate but its own unit's.
+Any met3 that is not a unit's own plate must stay 1.34 µm from every MIM (capm.11), so the plate wires cannot run on met3 between the units.
+Each unit drops its bottom plate through via2 to its own met2 track under its column, and the tracks leave at the top and bottom edges, where cb1 to cb4 gather on met1 buses.
+
+Magic extracts a met4 strip over a MIM as met4 to met3 capacitance, as if the top plate were not there, so every plate couples about 0.3 fF to fg.
+That coupling adds to each unit alike and moves no threshold.
+The table gives each plate's coupling to fg as a share of one unit (5.45 fF at tt), read from the ``Cw`` cards of the netlist that ``signoff run signoff/pavic_core.toml`` extracted from the layout of commit bd92ff5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plate
+     - Units
+     - Coupling to fg (fF)
+     - Share of one unit, per unit
+   * - bp0 to bp15
+     - 1 each
+     - 0.292 to 0.328
+     - 5.4% to 6.0%, mean 5.6%
+   * - cb0
+     - 1
+     - 0.304
+     - 5.6%
+   * - cb1
+     - 2
+     - 0.646
+     - 5.9%
+   * - cb2
+     - 4
+     - 1.291
+     - 5.9%
+   * - cb3
+     - 8
+     - 2.524
+     - 5.8%
+   * - cb4
+     - 16
+     - 4.966
+     - 5.7%
+   * - ob
+     - 1
+     - 0.032
+     - 0.6%
+   * - mid
+     - 1
+     - 0.651
+     - 12%
+
+The offset pair's coupling is lower than a unit's, so the offset is slightly below half a unit, as the plan expects.
+In all, fg carries 37.3 fF of wiring, where the schematic's estimate was 10 fF: 18.4 fF to vss (mostly the strips and spines over the dummies), 14.7 fF to the plates, 1.4 fF to x1 and 1.7 fF to vddg.
+
+The comparator is one PMOS row over one NMOS row, with met3 tracks in the channel between them.
+From the left it holds the fg landing and the reset switch, the four inv1 units interleaved with inv2 about the centre unit (inv1a inv1b inv2 inv1c inv1d), the latch input pair as two 1 µm halves each placed A B B A in its own substrate ring, the rest of the StrongARM latch, the SR latch with the output and balancing inverters, the strobe delay and, farthest from fg, the rst phase inverters.
+Every PMOS group has an n-well ring to vddg and every NMOS group a substrate ring to vss, and a vss track separates x1 and x2 from the latch tracks.
+The output stripes of inv1, inv2 and the reset switch carry no metal1 along their length and are tapped through one contact, because the metal1 fringe to the well was the largest part of x1's wiring.
+ck reaches the precharge devices on a track that stops at the latch tail, and a second, low track feeds the tail from the strobe driver.
+
+The drawn wiring slowed the comparator.
+x1 carries 9.6 fF of wiring and x2 4.6 fF, where the schematic had none, and the strobe chain's own wiring took its delay at ss from 0.85 ns to 1.64 ns.
+The inv1 and inv2 units were widened from 0.9/2.7 µm to 1.1/3.3 µm and two strobe delay stages shortened from L = 0.5 µm to 0.15 µm to restore the margins (see the design failures).
+
+Crossed corners
+---------------
+
+The locked corners pair slow devices with low supply and cold, and fast devices with high supply and hot.
+Each block's shortest bench was also run once, outside CI, at the crossings that the specification's ranges allow.
+The column benches (wake, powerdown, pdwrite) and the core benches (reset, offset with 30 mismatch samples) ran with ``signoff sim`` and ``--at`` on a scratch copy of the configuration with two extra corners for the crossed resistor and capacitor settings, on 2026-12-20, with the core as its schematic and the header as it was before its gate pull-up moved to vdd.
+The reset bench and a nominal offset run were then repeated on the extracted core of commit bd92ff5 (the last two columns).
+Every row met its limit in every case of the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - wake, wrong codes
+     - pd current (nA)
+     - pd retention (%)
+     - pdwrite, wrong codes
+     - reset settling (step)
+     - cmp error, 30 samples (step)
+     - reset settling, extracted (step)
+     - cmp error, extracted (step)
+   * - ss, 1.62 V, 85 C
+     - 0
+     - 3.4
+     - 8.1e-6
+     - 0
+     - 0.0031
+     - 0.092
+     - 0.0032
+     - 0.014
+   * - ss, 1.98 V, 0 C
+     - 0
+     - 4.8
+     - 5.4e-6
+     - 0
+     - 0.00004
+     - 0.100
+     - 0.0010
+     - 0.045
+   * - ff, 1.62 V, 85 C
+     - 0
+     - 6.3
+     - 1.2e-5
+     - 0
+     - 0.0008
+     - 0.170
+     - 0.0006
+     - 0.057
+   * - ff, 1.98 V, 0 C
+     - 0
+     - 3.9
+     - 2.9e-6
+     - 0
+     - 0.0029
+     - 0.111
+     - 0.0017
+     - 0.064
+   * - ss, resistors and capacitors low
+     - 0
+     - 3.5
+     - 1.1e-5
+     - 0
+     - 0.0026
+     - 0.193
+     - 0.0105
+     - 0.271 (30 samples)
+   * - ff, resistors and capacitors high
+     - 0
+     - 7.6
+     - 7.3e-6
+     - 0
+     - 0.0041
+     - 0.154
+     - 0.0024
+     - 0.045
+   * - tt, vdd 1.98 V, vaon 1.62 V
+     - 0
+     - 38.0
+     - 1.3e-5
+     - 0
+     - 0.0015
+     - 0.057
+     - not run
+     - not run
+   * - tt, vdd 1.62 V, vaon 1.98 V
+     - 0
+     - 2.2
+     - 2.9e-6
+     - 0
+     - 0.0011
+     - not run
+     - not run
+     - not run
+
+The limits are 0 codes, 200 nA, 10%, 0.05 step and 0.3 step.
+The extracted columns are nominal runs without mismatch, except where the cell says 30 samples.
+In the unequal-rail cases the core benches ran at tt with vdd at the case's value, because the core has no vaon.
+The offset bench with 30 samples at tt, vdd 1.62 V and vaon 1.98 V was not run, for lack of time.
+
+One more crossing failed: ff at 1.98 V and 85 C with vaon at 1.62 V drew 8.0 µA in power-down, because the header's gate pull-up ran on vaon (see the design failures).
+After the fix the same case draws 17.8 nA, and it is kept as the project row pd_current_vaon_low.
+With vdd at 1.62 V and vaon at 1.98 V, ff and 85 C draw 119 nA, mostly from vaon, through the high-threshold PMOS gates on vaon that receive pd and clk at vdd level. That case meets its limit with 40% to spare and was not changed.
+The wake bench prints the peak current drawn from vdd while the gated rail charges: 25.9 mA (ss) to 56.3 mA (ff) at the locked corners, and up to 56.3 mA in the crossed cases.
 
 Block figures
 -------------
