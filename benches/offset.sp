@@ -1,5 +1,8 @@
 PAVIC core comparator error after reset
 .option num_threads=1
+* Gear integration ran each sample 1.6 times faster than trapezoidal, and moved the error by
+* 0.008 step, the same as halving trapezoidal's step did
+.option method=gear
 .include spice/pavic_column.spice
 
 * Bench driver: source resistance into a kit buffer on the gated rail
@@ -79,7 +82,8 @@ xcore bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15
 .control
 save v(fg) v(cmp) v(vddg) v(xcore.x1.ck)
 
-* Bisect both trials at once, cmp read 0.1 ns before the sampling edge
+* Bisect both trials at once, cmp read 0.1 ns before the sampling edge. Seven passes leave
+* the trip within 0.004 step, finer than the step-size noise of the trip itself.
 set lo1 = -0.5
 set hi1 = 0.5
 set lo2 = -0.5
@@ -87,7 +91,7 @@ set hi2 = 0.5
 set polarity_errors = 0
 set weak_reads = 0
 set pass = 0
-repeat 8
+repeat 7
   let mid1 = ($lo1 + $hi1) / 2
   let mid2 = ($lo2 + $hi2) / 2
   set mid1 = "$&mid1"
