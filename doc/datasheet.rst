@@ -19,7 +19,7 @@ Ports
      - Main supply, 1.62 to 1.98 V, switched to the gated rail by the header
    * - vaon
      - supply
-     - Always-on rail of the bitcells, the header's gate driver, pd_hold flops, word-line clamps and isolation gates
+     - Always-on rail of the bitcells, the header's gate driver, pd_hold flops, word-line clamps and isolation gates, 1.62 to 1.98 V, and may differ from vdd within that range
    * - vss
      - supply
      - Ground
@@ -80,7 +80,7 @@ Conversion
 
 .. image:: conversion_tt.png
 
-The plot shows one conversion of count 9 at tt, drawn by ``benches/plot.py`` (``make plots``) from a ``signoff sim`` run of the waveform bench on 2026-12-19.
+The plot shows one conversion of count 9 at tt, drawn by ``benches/plot.py`` (``make plots``) from a ``signoff sim`` run of the waveform bench on 2026-12-19, with the core as its schematic.
 The reset opens at E0, the nine active row plates and the offset plate lift fg by 9.5 steps at the next falling edge, and the trials of 16, 8, 12, 10 and 9 leave fg half a step above its reset level at the last strobe.
 
 Power-down
@@ -90,11 +90,24 @@ While pd is high the header disconnects the gated rail, and the weights are held
 The clock may keep running in power-down, because the pd_hold flops see a clock gated by pd.
 code and done are held low by isolation gates on vaon.
 
+When pd falls, the header charges the gated rail and its 38 pF of decap within about 4 ns.
+The column draws a peak of 44 mA from vdd while it does so at tt, 26 mA at ss and 56 mA at ff (wake bench, ``signoff sim`` runs of 2026-12-20 at each corner, core schematic).
+Size the vdd network for that peak.
+
+Core layout
+-----------
+
+.. image:: core_layout.png
+
+The capacitor array, reset switch and comparator are drawn as one cell of 80.8 × 44.5 µm (``make layout``).
+The 49 units of the array sit in a 7 × 7 common-centroid grid inside a ring of 32 dummy units tied to vss, and the comparator sits to its right, with fg crossing on met4.
+The plate pins bp0 to bp7, rst and vss are on the bottom edge, bp8 to bp15, cb0 and ob on the top edge, and cb1 to cb4 on the left edge.
+
 Performance
 -----------
 
-The figures below come from the CI run of 2026-12-19 at 22:39 UTC (.ci/run on a clean clone of commit 0923751).
-They are from the schematic netlists with estimated wire loads, because the core is not drawn yet.
+The figures below come from the CI run of 2026-12-20 at 04:29 UTC (.ci/run on a clean clone of commit 0a4fd29).
+The core is simulated from its drawn layout, extracted with capacitance only, and the other blocks from their schematics with estimated wire loads.
 The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), sf (1.62 V, 85 C) and fs (1.62 V, 0 C).
 
 .. list-table::
@@ -130,32 +143,32 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), sf (1.62 
      - 0
    * - Power-down current, both rails (nA)
      - 200
-     - 3.7
-     - 3.5
-     - 7.6
-     - 5.1
-     - 3.1
+     - 3.6
+     - 3.4
+     - 7.4
+     - 5.0
+     - 3.0
    * - Reset overshoot for a one-unit step (%)
      - 10
      - 0.37
-     - 0.49
-     - 0.38
-     - 0.48
-     - 1.17
+     - 0.47
+     - 0.36
+     - 0.46
+     - 1.10
    * - Reset settling error (step)
      - 0.05
-     - 0.0002
-     - 0.030
+     - 0.0001
+     - 0.024
      - 0.004
      - 0.001
-     - 0.004
+     - 0.002
    * - Comparator error after reset, worst of 30 mismatch samples (step)
      - 0.3
-     - 0.127
-     - 0.205
-     - 0.174
-     - 0.197
-     - 0.080
+     - 0.090
+     - 0.238
+     - 0.105
+     - 0.137
+     - 0.098
 
-At tt alone, every count from 0 to 16 and a written pattern read back by one-hot conversions gave no error, and the column drew 257.9 µW at 20 M conversions per second, not counting the sequencer.
+At tt alone, every count from 0 to 16 and a written pattern read back by one-hot conversions gave no error, and the column drew 337.4 µW at 20 M conversions per second, not counting the sequencer.
 At ss with a 200 MHz clock, start to done took 35.8 ns with no wrong code.

@@ -101,7 +101,17 @@ Three settings made every column bench slow: ``.tran 20p`` capped the time step 
 The stimulus now asks for ``.tran 100p``, and the column's configuration selects KLU and sets ``xtrtol=7``.
 On a copy of the convert bench at tt (scratch runs of 2026-12-20, schematic core), the run time fell from 804 s to 294 s with KLU and the 100 ps cap, and to 141 s with trtol restored.
 fg at all 96 strobes stayed within 0.58 mV of the 20 ps run and the latency within 0.02 ns.
-The core's own benches keep trapezoidal integration at their 50 ps cap, because a scratch run of the offset bench moved the error by 0.035 step at 100 ps and by 0.008 step with gear.
+The core's own benches keep their 50 ps cap, because a scratch run of the offset bench moved the error by 0.035 step at 100 ps.
+A first clean-clone CI run with these settings (commit bd92ff5) still took 30.3 minutes and 191 CPU-minutes, 152 of them in the offset bench, and its transfer run took 619 s with eight runs sharing the cores.
+The offset bench now uses gear integration, which moved a sample's error by 0.008 step, as much as halving trapezoidal's step did, and seven bisection passes instead of eight.
+The CI run of commit 0a4fd29 then took 21.2 minutes and 146 CPU-minutes, with transfer the longest run at 482 s.
+
+Power-down current read high at a 100 ps step
+---------------------------------------------
+
+In the CI run of commit bd92ff5 the power-down current at ff read 18.5 nA, against 7.6 nA on the previous build.
+Copies of that run showed the cause: the 100 ns average of a few nA from both rails is sensitive to the integration error of the 100 ps step, and 20 ps gave 7.4 nA with KLU and with the sparse solver alike, while a tighter charge tolerance at 100 ps gave a negative current.
+The power-down stimulus keeps its 20 ps cap.
 
 Small li1 squares on the mid-node NMOS's guard ring
 ---------------------------------------------------
@@ -157,5 +167,5 @@ Header leakage with vaon below vdd
 
 With vdd at 1.98 V, vaon at 1.62 V, ff and 85 C, the column drew 8.0 µA in power-down against 200 nA (``signoff sim`` of the powerdown bench with ``--at vaon=1.62`` on a scratch configuration).
 The header gate driver ran on vaon, so in power-down the gate of the 400 µm high-threshold header sat 0.36 V below its source and the header leaked.
-The gate pull-up now has its source and body on vdd, and the same case draws 17.8 nA (project row pd_current_vaon_low).
+The gate pull-up now has its source and body on vdd, and the same case draws 8.5 nA (project row pd_current_vaon_low, CI run of 2026-12-20 at 04:29 UTC (.ci/run on a clean clone of commit 0a4fd29)).
 

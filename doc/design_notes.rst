@@ -209,7 +209,7 @@ In the unequal-rail cases the core benches ran at tt with vdd at the case's valu
 The offset bench with 30 samples at tt, vdd 1.62 V and vaon 1.98 V was not run, for lack of time.
 
 One more crossing failed: ff at 1.98 V and 85 C with vaon at 1.62 V drew 8.0 µA in power-down, because the header's gate pull-up ran on vaon (see the design failures).
-After the fix the same case draws 17.8 nA, and it is kept as the project row pd_current_vaon_low.
+After the fix the same case draws 8.5 nA in the CI run of 2026-12-20 at 04:29 UTC (.ci/run on a clean clone of commit 0a4fd29), and it is kept as the project row pd_current_vaon_low.
 With vdd at 1.62 V and vaon at 1.98 V, ff and 85 C draw 119 nA, mostly from vaon, through the high-threshold PMOS gates on vaon that receive pd and clk at vdd level. That case meets its limit with 40% to spare and was not changed.
 The wake bench prints the peak current drawn from vdd while the gated rail charges: 25.9 mA (ss) to 56.3 mA (ff) at the locked corners, and up to 56.3 mA in the crossed cases.
 
@@ -304,47 +304,64 @@ The column benches include the column, the sequencer's subcircuit, the common ha
    * - Bench
      - What it runs
      - Corners
-     - Wall time of each run (s)
+     - Runs
+     - Time of each run (s)
    * - convert
      - 32 back-to-back writes, eight conversions with counts 0, 1, 7, 8, 9, 15, 16 and 0, start one period ahead of its edge, a changed just after each done
      - all five
-     - up to 446
+     - 5
+     - up to 202
    * - transfer
      - every count from 0 to 16, then pattern 0x5A3C written and read back by 16 one-hot conversions
      - tt
-     - 1186
+     - 1
+     - 482
    * - wake
-     - gated rail and fg at 0 V, pd falls 1.5 ns before a falling edge, start 10 ns later, count 15
+     - gated rail and fg at 0 V, pd falls 1.5 ns before a falling edge, start 10 ns later, count 15, peak vdd current printed
      - all five
-     - up to 71
+     - 5
+     - up to 38
    * - powerdown
      - pd high, clk at 160 MHz, cells holding 0xC3A5, gated rail at 0 V, average from 100 to 200 ns
-     - all five
-     - up to 124
+     - all five, and ff with vaon at 1.62 V
+     - 6
+     - up to 168
    * - offset
-     - core alone, test plate bisected in eight passes after a low and after a high decision
+     - core alone, test plate bisected in seven passes after a low and after a high decision
      - all five, 30 samples each
-     - up to 23
+     - 150
+     - up to 50
    * - reset
      - core alone, reset from fg at 0 V and at Vg, from ±16.5-step residuals, and a one-unit step with the reset closed
-     - all five
-     - up to 14
+     - all five, and tt, ss, ff in the core's configuration
+     - 8
+     - up to 38
    * - power
      - nine conversions of seeded random patterns, one every eight clocks (20 MS/s)
      - tt
-     - 393
+     - 1
+     - 161
    * - fast
      - the convert stimulus at 200 MHz
      - ss
-     - 318
+     - 1
+     - 147
    * - pdwrite
      - row 3 written last, pd raised 1 ns after the next rising edge for 40 ns, then read back
      - tt, fs
-     - up to 197
+     - 2
+     - up to 77
    * - logic
      - the sequencer's self-checking testbench in Icarus
      - none
      - 1
+     - about 1
 
-The wall times are from the CI run of 2026-12-19 at 22:39 UTC (.ci/run on a clean clone of commit 0923751), with eight runs sharing eight cores.
-The whole of .ci/run took 21.7 minutes and 130 CPU-minutes, including the two planted faults (106 s).
+The times are from the CI run of 2026-12-20 at 04:29 UTC (.ci/run on a clean clone of commit 0a4fd29), with eight runs sharing eight cores, taken from each run's deck and log in the build tree.
+The whole of .ci/run took 21.2 minutes and 146 CPU-minutes, including the planted faults (the wake fault at five corners took 2.8 CPU-minutes) and the drawn core's checks.
+The offset bench takes 89 of those CPU-minutes and the transfer bench is the longest single run.
+
+The column benches run with KLU, a 100 ps step cap and XSPICE's trtol restored to 7 (``[spice]`` in ``signoff/pavic.toml``).
+The power-down bench keeps a 20 ps cap, because its 100 ns average of a few nA read 18.5 nA at ff with 100 ps against 7.4 nA with 20 ps.
+The core benches keep trapezoidal integration at 50 ps in the reset bench, and the offset bench uses gear at 50 ps with seven bisection passes.
+On the offset bench at ss with 30 mismatch samples, the worst error moved from 0.2402 to 0.2383 step with those two changes, and its CPU time over the five corners fell from 152 CPU-minutes (CI run of commit bd92ff5 on 2026-12-20, which took 30.3 minutes and 191 CPU-minutes in all) to 89.

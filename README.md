@@ -29,28 +29,32 @@ Every analog block uses the kit's 1.8 V devices and its MIM capacitor, and the c
 
 ## Results
 
-The figures below come from the CI run of 2026-12-19 at 22:39 UTC (.ci/run on a clean clone of commit 0923751), on the schematic netlists with estimated wire loads (the core is not drawn yet).
+The figures below come from the CI run of 2026-12-20 at 04:29 UTC (.ci/run on a clean clone of commit 0a4fd29).
+The core (capacitor array, reset switch and comparator) is simulated from its drawn layout, extracted with Magic (capacitance only), and the bitcells, drivers and header from their schematics with estimated wire loads.
 Where a row gives one figure, it is the worst over the corners named.
 The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), sf (1.62 V, 85 C) and fs (1.62 V, 0 C).
 
-| row | limit | result | corners |
-|---|---|---|---|
-| wrong codes, counts 0, 1, 7, 8, 9, 15, 16 | 0 | 0 | all five |
-| every count 0 to 16 and a read-back | 0 errors | 0 | tt |
-| start to done, 160 MHz | 50 ns | 44.5 ns | all five, worst ss |
-| wrong codes 10 ns after wake-up | 0 | 0 | all five |
-| power-down current | 200 nA | 7.6 nA | all five, worst ff |
-| stored node's distance from its rail in power-down | 10% | 0.00003% | all five |
-| comparator error after reset | 0.3 step | 0.205 step | all five, 30 mismatch samples each, worst ss |
-| reset overshoot, one-unit step | 10% | 1.2% | all five, worst fs |
-| reset settling error | 0.05 step | 0.030 step | all five, worst ss |
-| active power at 20 MS/s | 600 uW | 257.9 uW, transistors only | tt |
-| logic testbench failures and unknown outputs | 0 | 0 and 0 | none |
-| power-down right after a write, read back | 0 | 0 | tt, fs |
-| stretch: start to done at 200 MHz | 40 ns | 35.8 ns, no wrong code | ss |
-| model step agreement, flow, code-error probability | | not built yet | |
+| row | limit | result | corners | core |
+|---|---|---|---|---|
+| wrong codes, counts 0, 1, 7, 8, 9, 15, 16 | 0 | 0 | all five | extracted |
+| every count 0 to 16 and a read-back | 0 errors | 0 | tt | extracted |
+| start to done, 160 MHz | 50 ns | 44.5 ns | all five, worst ss | extracted |
+| wrong codes 10 ns after wake-up | 0 | 0 | all five | extracted |
+| power-down current | 200 nA | 7.4 nA | all five, worst ff | extracted, powered down |
+| stored node's distance from its rail in power-down | 10% | 0.00003% | all five | extracted, powered down |
+| comparator error after reset | 0.3 step | 0.238 step | all five, 30 mismatch samples each, worst ss | extracted, alone |
+| reset overshoot, one-unit step | 10% | 1.1% | all five, worst fs | extracted, alone |
+| reset settling error | 0.05 step | 0.024 step | all five, worst ss | extracted, alone |
+| reset settling error, core configuration | 0.05 step | 0.025 step | tt, ss, ff, worst ss | extracted, alone |
+| active power at 20 MS/s | 600 uW | 337.4 uW, column transistors only | tt | extracted |
+| logic testbench failures and unknown outputs | 0 | 0 and 0 | none | none |
+| power-down right after a write, read back | 0 | 0 | tt, fs | extracted |
+| power-down current, vaon 1.62 V and vdd 1.98 V | 200 nA | 8.5 nA | ff | extracted, powered down |
+| stretch: start to done at 200 MHz | 40 ns | 35.8 ns, no wrong code | ss | extracted |
+| model step agreement, flow, code-error probability | | not built yet | | |
 
-Both planted faults were caught.
+The drawn core signs off in its own configuration: no DRC error in KLayout's deck or in Magic's full rules, an LVS match of 99 devices and 29 ports, and the reset settling row on the extracted core alone.
+All three planted faults were caught: the offset plate fed from the wrong phase (wake bench), the SAR keep rule inverted (logic testbench), and a unit of cb3 wired to cb2 in the layout script (LVS).
 What is not met or not built yet is listed in `signoff/pending`, with its reason.
 
 ## Use
