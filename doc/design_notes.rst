@@ -99,6 +99,36 @@ The table gives each plate's coupling to fg as a share of one unit (5.45 fF at t
 The offset pair's coupling is lower than a unit's, so the offset is slightly below half a unit, as the plan expects.
 In all, fg carries 37.3 fF of wiring, where the schematic's estimate was 10 fF: 18.4 fF to vss (mostly the strips and spines over the dummies), 14.7 fF to the plates, 1.4 fF to x1 and 1.7 fF to vddg.
 
+The step is measured by the reset bench as the rise of fg for 16.5 steps with the reset open, divided by 16.5.
+C_TOT is then Cu·Vg/step, with the unit capacitance Cu of the block figures below (5.45, 6.79 and 4.30 fF at tt, ss and ff).
+The schematic column is the reset bench at commit df73ed2, with the schematic core and its 10 fF estimate on fg (``signoff sim`` runs of 2026-12-20), and the extracted column is the CI run of 2026-12-20 at 04:29 UTC (.ci/run on a clean clone of commit 0a4fd29), which also has the wider inv1 units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step, schematic (mV)
+     - Step, extracted (mV)
+     - C_TOT, schematic (fF)
+     - C_TOT, extracted (fF)
+   * - tt
+     - 33.93
+     - 32.01
+     - 289
+     - 306
+   * - ss
+     - 31.30
+     - 29.85
+     - 351
+     - 369
+   * - ff
+     - 36.21
+     - 33.76
+     - 235
+     - 252
+
+Magic's 0.3 fF from each bottom plate to fg acts as part of its unit, so the extracted C_TOT understates the real sum by about 5.7%, while the step is as measured.
+
 The comparator is one PMOS row over one NMOS row, with met3 tracks in the channel between them.
 From the left it holds the fg landing and the reset switch, the four inv1 units interleaved with inv2 about the centre unit (inv1a inv1b inv2 inv1c inv1d), the latch input pair as two 1 µm halves each placed A B B A in its own substrate ring, the rest of the StrongARM latch, the SR latch with the output and balancing inverters, the strobe delay and, farthest from fg, the rst phase inverters.
 Every PMOS group has an n-well ring to vddg and every NMOS group a substrate ring to vss, and a vss track separates x1 and x2 from the latch tracks.
