@@ -90,7 +90,7 @@ While pd is high the header disconnects the gated rail, and the weights are held
 The clock may keep running in power-down, because the pd_hold flops see a clock gated by pd.
 code and done are held low by isolation gates on vaon.
 
-When pd falls, the header charges the gated rail and its 38 pF of decap within about 4 ns.
+When pd falls, the header charges the gated rail and its 38 pF of decap within about 4 ns (4.0 ns at ss in a scratch block run of 2026-12-19, schematic, not kept).
 The column draws a peak of 44 mA from vdd while it does so at tt, 26 mA at ss and 56 mA at ff (wake bench, ``signoff sim`` runs of 2026-12-20 at each corner, core schematic).
 Size the vdd network for that peak.
 
@@ -99,7 +99,7 @@ Core layout
 
 .. image:: core_layout.png
 
-The capacitor array, reset switch and comparator are drawn as one cell of 80.8 × 44.5 µm (``make layout``).
+The capacitor array, reset switch and comparator are drawn as one cell of 80.8 × 44.5 µm (``make layout`` at commit bd92ff5, 3597 µm² by ``signoff run signoff/pavic_core.toml``).
 The 49 units of the array sit in a 7 × 7 common-centroid grid inside a ring of 32 dummy units tied to vss, and the comparator sits to its right, with fg crossing on met4.
 The plate pins bp0 to bp7, rst and vss are on the bottom edge, bp8 to bp15, cb0 and ob on the top edge, and cb1 to cb4 on the left edge.
 

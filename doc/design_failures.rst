@@ -150,7 +150,7 @@ With the core first extracted, a nominal run of the offset bench at ss gave an e
 Three causes were found on copies of the extracted netlist.
 The bench drove the 16-unit plate through a kit buffer, which is too weak for the drawn plate and its 61 fF of wiring, so fg took 2.5 ns to settle after each trial edge.
 x1 carried 11.5 fF of wiring where the schematic had none, and deleting it alone brought the error to 0.18 step.
-The strobe chain's wiring delayed the strobe at ss from 0.85 ns to 1.64 ns after the falling clock edge, and the latch did not always finish before cmp was read.
+The strobe chain's wiring delayed the strobe at ss from 0.85 ns to 1.64 ns after the falling clock edge (a scratch deck of the strobe chain at ss on the schematic and on the extracted netlist of commit edaff7c, not kept), and the latch did not always finish before cmp was read.
 The bench now drives the control and offset plates through the column's own plate drivers (0.21 step), the comparator's layout was tightened (0.18 step), two strobe delay stages were shortened to L = 0.15 µm (0.16 step), and the inv1 and inv2 units were widened from 0.9/2.7 µm to 1.1/3.3 µm (0.14 step).
 With 30 mismatch samples at ss the worst error is 0.240 step (``signoff sim signoff/pavic.toml offset --corner ss`` at commit a655d68).
 

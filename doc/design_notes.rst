@@ -29,7 +29,7 @@ Core layout
 
 ``layout/pavic_core.tcl`` draws the core in Magic (``make layout`` writes ``build/layout/pavic_core.gds``).
 The MOSFETs come from the kit's device generators, and the MIM units are painted, because Magic's MIM generator refuses a side under 2 µm.
-The core is 80.8 × 44.5 µm: the capacitor array on the left and the comparator to its right, with fg crossing between them on met4.
+The core is 80.8 × 44.5 µm (``make layout`` at commit bd92ff5): the capacitor array on the left and the comparator to its right, with fg crossing between them on met4.
 
 .. image:: core_layout.png
 
@@ -136,7 +136,7 @@ The output stripes of inv1, inv2 and the reset switch carry no metal1 along thei
 ck reaches the precharge devices on a track that stops at the latch tail, and a second, low track feeds the tail from the strobe driver.
 
 The drawn wiring slowed the comparator.
-x1 carries 9.6 fF of wiring and x2 4.6 fF, where the schematic had none, and the strobe chain's own wiring took its delay at ss from 0.85 ns to 1.64 ns.
+x1 carries 9.6 fF of wiring and x2 4.6 fF in the same extraction, where the schematic had none, and the strobe chain's own wiring took its delay at ss from 0.85 ns to 1.64 ns (a scratch deck of the chain on the extracted netlist of commit edaff7c, not kept).
 The inv1 and inv2 units were widened from 0.9/2.7 µm to 1.1/3.3 µm and two strobe delay stages shortened from L = 0.5 µm to 0.15 µm to restore the margins (see the design failures).
 
 Crossed corners
