@@ -14,7 +14,7 @@ SCRATCH_HOME := $(abspath $(BUILD)/xschem_home)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout stimuli check-stimuli unit signoff pending test codes device-drive plots clean
+.PHONY: all netlists layout stimuli check-stimuli unit signoff pending test codes device-drive transfer-corners plots clean
 
 all: netlists rtl layout
 
@@ -63,10 +63,18 @@ test: all check-stimuli unit signoff pending
 device-drive:
 	@for corner in tt sf fs; do signoff sim signoff/pavic.toml device_drive --corner $$corner --at temp=27 | head -1; done
 
+# Run every count at every corner for the datasheet's transfer plot, one corner at a time (about 40 CPU-min)
+transfer-corners: all
+	@rm -rf $(BUILD)/transfer_corners && mkdir -p $(BUILD)/transfer_corners
+	@for corner in tt ss ff sf fs; do \
+	    signoff sim signoff/pavic.toml transfer --corner $$corner | head -1; \
+	    cp $(BUILD)/signoff/pavic.sim.transfer/spec/transfer/$$corner/post.log $(BUILD)/transfer_corners/$$corner.log || exit 1; \
+	done
+
 # Redraw the datasheet's conversion and layout plots (needs matplotlib)
 plots: all
 	signoff sim signoff/pavic.toml waveform --corner tt
-	$(PYTHON) benches/plot.py $(BUILD)/signoff/pavic.sim.waveform/spec/waveform/tt/waveform.dat doc/conversion_tt.png \
+	$(PYTHON) benches/plot.py conversion $(BUILD)/signoff/pavic.sim.waveform/spec/waveform/tt/waveform.dat doc/conversion_tt.png \
 	    --label "signoff sim of the waveform bench at tt, $$(date -u +%Y-%m-%d)"
 	$(PYTHON) benches/plot_layout.py $(LAYOUT)/pavic_core.gds doc/core_layout.png \
 	    --label "make layout at commit $$(git rev-parse --short HEAD)"
