@@ -169,3 +169,17 @@ With vdd at 1.98 V, vaon at 1.62 V, ff and 85 C, the column drew 8.0 µA in powe
 The header gate driver ran on vaon, so in power-down the gate of the 400 µm high-threshold header sat 0.36 V below its source and the header leaked.
 The gate pull-up now has its source and body on vdd, and the same case draws 8.5 nA (project row pd_current_vaon_low, CI run of 2026-12-20 at 04:29 UTC (.ci/run on a clean clone of commit 0a4fd29)).
 
+
+Miller capacitance read from the wrong side
+-------------------------------------------
+
+The first block deck of the model took inv1's gate-drain capacitance as the current into a held x1 for a volt on fg, which is 7.1 fF at tt.
+With it the Miller term came to 95 fF, and the model's step was 16% below the transistors' step at tt (hand sum of that scratch block run and the capacitor cards of the extracted core, 2026-12-20).
+BSIM4's capacitances are not reciprocal, and in saturation the drain takes part of the channel charge, so that current is far larger than fg's charge per volt on x1 (1.2 fF).
+The block deck in ``model/block.sp`` now drives x1 with fg held and reads the current into fg.
+
+Noise analysis refused under KLU
+--------------------------------
+
+In a scratch block deck of 2026-12-20, ngspice 45 stopped a .noise analysis with "Noise simulation is not (yet) supported with 'option KLU'", and the ``[spice]`` options of ``signoff/pavic.toml`` select KLU for every run.
+The model's block deck switches to the sparse solver with ``option sparse`` in its control block, after its operating point, AC and DC analyses.

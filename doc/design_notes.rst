@@ -324,7 +324,7 @@ The installed kit's sf section is fast NMOS with slow PMOS, and fs the reverse.
 Benches
 -------
 
-Every bench is a plain ngspice deck run by ``signoff``.
+Every bench except logic and model is a plain ngspice deck run by ``signoff``.
 The column benches include the column, the sequencer's subcircuit, the common harness ``benches/column_top.spice`` and a stimulus file that ``benches/stimulus.py`` writes into ``tests/cases/``.
 ``benches/measure.py`` reads the waveforms each deck writes and prints the figures.
 
@@ -395,3 +395,199 @@ The column benches run with KLU, a 100 ps step cap and XSPICE's trtol restored t
 The power-down bench keeps a 20 ps cap, because its 100 ns average of a few nA read 18.5 nA at ff with 100 ps against 7.4 nA with 20 ps.
 The core benches keep trapezoidal integration at 50 ps in the reset bench, and the offset bench uses gear at 50 ps with seven bisection passes.
 On the offset bench at ss with 30 mismatch samples, the worst error moved from 0.2402 to 0.2383 step with those two changes, and its CPU time over the five corners fell from 152 CPU-minutes (CI run of commit bd92ff5 on 2026-12-20, which took 30.3 minutes and 191 CPU-minutes in all) to 89.
+
+Model
+-----
+
+The model in ``model/pavic_model.py`` predicts the floating-node step from the unit capacitor, the parasitics of fg and the input stage of the comparator, and carries MIM mismatch, reset kT/C and comparator noise into a code-error estimate.
+One row plate rising by V_plate moves fg by
+
+.. code-block:: text
+
+   Vstep = (C_row * V_plate + C_x2 * dV_x2) / C_TOT
+
+   C_TOT = 47 * C_unit + C_plates + C_offset + C_fixed + C_x2 + (C_gg - C_gd) + (1 + A1) * (C_gd + C_x1)
+
+where C_row is one unit with its plate's coupling to fg, C_plates the coupling of every plate to fg, C_offset the series pair seen from fg (its middle node's parasitic to ground in the lower leg), C_fixed the rest of fg's wiring, C_gg and C_gd the capacitance of inv1 and the reset switch at fg with x1 held and fg's charge per volt on x1, A1 inv1's gain at its trip point, and C_x1 and C_x2 the wiring from fg to x1 and x2.
+The last term is the Miller term of the design review (finding R8), with the drawn fg-to-x1 wiring added to C_gd because x1 drives it in the same way.
+The term C_x2 · dV_x2 is not in the plan.
+Across the trip x2 swings almost rail to rail in the same direction as fg, and its 0.23 fF of wiring to fg then adds about 4% to the step.
+The offset plate reaches fg through the pair, whose middle node also has its own parasitic to ground, so a rising offset plate moves fg by about 0.43 of a step rather than half.
+
+Each parameter comes from a run at the corner being judged, and the table gives the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - C_unit, and the grown side of a unit
+     - one cap_mim_m3_1 of 1.5 µm and one of 3 µm, driven by an AC source (``model/block.sp``)
+   * - C_plates, C_fixed, C_x1, C_x2, the middle node's wiring
+     - the capacitor cards of the extracted core (``$SIGNOFF_NETLIST``)
+   * - trip point, C_gg, C_gd, A1 (gm over gds), A2, the middle node's device
+     - the devices of inv1, the reset switch, inv2, the latch inputs and the middle-node NMOS, cut from the extracted core, at an operating point found with the reset closed, then AC with fg or x1 driven and the other held (``model/block.sp``)
+   * - dV_x2 and the level where x1 meets x2
+     - a DC sweep of the same stage with the reset open, read at the trip ± half the model's step
+   * - comparator noise (estimate)
+     - .noise of inv1 and inv2 at their trip point, taken between x1 and x2 and divided by A1 · (1 + A2)
+
+You run the model with ``signoff sim signoff/pavic.toml model --corner tt``.
+The bench ``model/model_bench.py`` writes both decks into the run folder, runs them, and prints the figures.
+The transistors' step comes from ``model/trial.sp``, a transient of the extracted core with its own plate drivers and the column's wiring estimate.
+The reset opens at 1 ns, rows 0 to 6 and the offset plate rise at F0, bit 4 is tried and dropped, and bit 3 is tried, so T = 8.
+Row 7 is low in one run and high in the other, and the step is fg(N = 8) − fg(N = 7) read at 13.8 ns, where the strobe of bit 3 would fall.
+The clock is held high, so the latch stays in precharge and its kickback does not reach fg.
+Neither side takes a figure from the other, and the bench exits non-zero when a deck fails or a figure is missing from its output.
+
+Note that BSIM4's capacitances are not reciprocal.
+The current into a held x1 for a volt on fg is 7.1 fF at tt, because in saturation the drain takes part of the channel charge, while fg's charge per volt on x1 is 1.2 fF.
+The Miller term needs the second, and the block deck reads it by driving x1 with fg held.
+
+The table is from ``signoff sim`` of the model bench at each corner on 2026-12-20, commit 4fdc6d4, with the core extracted.
+The offset is in steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model step (mV)
+     - Transistors' step (mV)
+     - Error (%)
+     - C_TOT (fF)
+     - Miller term (fF)
+     - A1
+     - Offset, model
+     - Offset, transistors
+   * - tt
+     - 31.14
+     - 31.12
+     - +0.06
+     - 346.7
+     - 32.0
+     - 11.3
+     - 0.436
+     - 0.427
+   * - ss
+     - 28.20
+     - 28.31
+     - −0.39
+     - 422.2
+     - 45.5
+     - 14.7
+     - 0.446
+     - 0.453
+   * - ff
+     - 33.78
+     - 33.75
+     - +0.10
+     - 282.4
+     - 21.0
+     - 8.3
+     - 0.425
+     - 0.409
+   * - sf
+     - 28.02
+     - 27.99
+     - +0.10
+     - 346.7
+     - 32.7
+     - 11.3
+     - 0.438
+     - 0.431
+   * - fs
+     - 27.95
+     - 27.94
+     - +0.01
+     - 348.0
+     - 34.0
+     - 11.7
+     - 0.434
+     - 0.421
+
+The specification's limit is 10%.
+The Miller term is 9.2% of C_TOT at tt, of which inv1 and the reset switch give 4.4% and the 1.37 fF of drawn wiring from fg to x1 the rest.
+Without the x2 term the model's step would be 3.7% low at tt.
+On a scratch copy at ss, reading fg at 16 ns instead of 13.8 ns moved the transistors' step by −0.45%, and a 20 ps step instead of 50 ps moved it by 0.01%.
+Each run takes 7 to 9 s of CPU (user and system time of ``signoff sim``), of which the core's two transients take about 5 s.
+
+Mismatch, noise and code errors
+-------------------------------
+
+The MIM mismatch is the one in the kit's combined models that every bench simulates, 0.47%·µm over the square root of the unit's area with each side grown.
+The growth is read from the two unit runs (0.15 µm at tt, 0.245 µm at ss, 0.055 µm at ff), which gives 0.285%, 0.269% and 0.302% per unit.
+The older stand-alone model file of the kit carries ten times that coefficient and is not used.
+Reset kT/C on C_TOT is 0.109 mV at tt.
+The comparator noise of inv1 and inv2 is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+It is 0.137 mV at tt, 0.107 mV at ss and 0.163 mV at ff, referred to fg and integrated from 1 kHz to 100 GHz.
+A hand figure for inv1 alone, kT/(A1 · C_x1) with the 28.6 fF that x1 carries in the block run, gives 0.11 mV at tt.
+KLU refuses .noise in ngspice 45, so the block deck switches to the sparse solver (``option sparse`` in its control block) before that analysis.
+
+The comparator's error after reset is drawn once per chip from a normal distribution.
+Its mean is the nominal error, which is the jump of fg when the reset opens in the core's trial run, less the fg level where x1 meets x2 in the DC sweep.
+Its sigma comes from the device sizes and the kit's threshold mismatch coefficients, through the trip point of inv2 against that of inv1, divided by A1, and the latch's input pair, divided by A1 · (1 + A2).
+Each trip point moves with its devices' thresholds weighted by their gm at the trip.
+The reset switch's injection mismatch is left out, because by hand it is about 0.13 mV (0.004 step), taking half of each device's channel charge to fg.
+
+The table compares this distribution with the offset bench's 30 mismatch samples per corner in the CI run of 2026-12-20 at 04:29 UTC (.ci/run on a clean clone of commit 0a4fd29).
+The expected worst of 30 draws from the model's distribution and the sigma that would match the bench's worst come from a seeded sampling of those distributions with ``pavic_model`` (run on 2026-12-20, not kept).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (step)
+     - Sigma (step)
+     - Expected worst of 30, model (step)
+     - Worst of 30, offset bench (step)
+     - Sigma matching the bench (step)
+     - P(error beyond 0.5 step) with it
+   * - tt
+     - 0.046
+     - 0.019
+     - 0.085
+     - 0.090
+     - 0.022
+     - below 1e-30
+   * - ss
+     - 0.069
+     - 0.016
+     - 0.102
+     - 0.238
+     - 0.083
+     - 1.0e-7
+   * - ff
+     - −0.005
+     - 0.024
+     - 0.057
+     - 0.105
+     - 0.045
+     - below 1e-27
+   * - sf
+     - 0.087
+     - 0.021
+     - 0.130
+     - 0.137
+     - 0.025
+     - below 1e-30
+   * - fs
+     - −0.016
+     - 0.020
+     - 0.058
+     - 0.098
+     - 0.039
+     - below 1e-30
+
+The model agrees with the offset bench at tt and sf, and is low by a factor of about 2 at ff and fs and 2.4 at ss.
+The offset bench reads the decision of the whole comparator in a transient, with the previous decision, the latch's kickback and the reset settling, which a DC estimate of the trip points leaves out.
+Even with the bench's spread, an error beyond half a step is about 1 in 10 million chips at ss.
+
+The code-error figure runs 100,000 seeded random activation and weight pairs (1,000 chips of 100 pairs, seed 1) through the five-step SAR of the model, with every unit drawn per chip, kT/C drawn per reset and the noise estimate drawn per trial.
+No pair gave a wrong code at any corner in the runs of the table above, so the probability is below 1 in 100,000 (below 30 ppm with 95% confidence), against the specification's stretch limit of 1000 ppm.
+
+Planted fault
+-------------
+
+The fault ``row_unit_drawn_larger`` (``tests/faults/row_unit_drawn_larger.patch``) draws the unit of bp7 1.7 µm square in the layout script, so row 7 carries about a quarter more capacitance than the unit the model takes.
+``signoff sim`` of the model bench on a scratch copy of commit 4fdc6d4 with the patch applied and ``make layout`` rerun put the model 18.7% (tt), 18.3% (ss), 19.5% (ff), 18.6% (sf) and 18.6% (fs) away from the transistors' step, so model_step fails at every corner.
+A first version that enlarged all 16 row units missed by only 12.1% at tt, because with every row larger both readings of the trial sat above the trip and the comparator stayed railed.

@@ -75,8 +75,8 @@ Figures from the CI run of 2026-12-19 at 22:39 UTC (.ci/run on a clean clone of 
      - major
      - Near the trip point fg also sees (1 + A1)·Cgd1, which lowers the step by 8 to 11%.
      - C_TOT includes the Miller term, and the model is to take C_TOT from a block run. Scratch block runs (not kept) put the Miller term at 3.8% of C_TOT at tt and 4.8% at ss, above the plan's 3%, because it can't be lowered further while the reset time constant stays under 1 ns at ss.
-     - model bench, not built yet.
-     - open, listed in signoff/pending
+     - model bench (every corner).
+     - yes: the model's step is within 0.39% of the extracted core's at worst (ss, signoff sim at commit 4fdc6d4), with the Miller term at 9.2% of C_TOT at tt once the drawn fg-to-x1 wiring is counted
    * - R9
      - The power-down bench would average before the gated rail settles
      - major

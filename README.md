@@ -51,7 +51,9 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), sf (1.62 
 | power-down right after a write, read back | 0 | 0 | tt, fs | extracted |
 | power-down current, vaon 1.62 V and vdd 1.98 V | 200 nA | 8.5 nA | ff | extracted, powered down |
 | stretch: start to done at 200 MHz | 40 ns | 35.8 ns, no wrong code | ss | extracted |
-| model step agreement, flow, code-error probability | | not built yet | | |
+| model step against the transistors' step | 10% | 0.39% (signoff sim at commit 4fdc6d4) | all five, worst ss | extracted, against the model |
+| stretch: code-error probability | 1000 ppm | no error in 100,000 random pairs, so below 10 ppm (signoff sim at commit 4fdc6d4) | all five | model |
+| flow | | not built yet | | |
 
 The drawn core signs off in its own configuration: no DRC error in KLayout's deck or in Magic's full rules, an LVS match of 99 devices and 29 ports, and the reset settling row on the extracted core alone.
 All three planted faults were caught: the offset plate fed from the wrong phase (wake bench), the SAR keep rule inverted (logic testbench), and a unit of cb3 wired to cb2 in the layout script (LVS).
