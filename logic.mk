@@ -3,13 +3,15 @@
 BUILD ?= build
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+PYTHON ?= python3
 RTL_BUILD := $(BUILD)/rtl
 SEQ_LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
+SEQ_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .PHONY: rtl logic
 
-rtl: $(RTL_BUILD)/pavic_seq_syn.v $(RTL_BUILD)/pavic_seq_cosim.vvp
+rtl: $(RTL_BUILD)/pavic_seq_syn.v $(RTL_BUILD)/pavic_seq_cosim.vvp $(RTL_BUILD)/pavic_seq_syn.spice
 
 # Synthesize to the kit's cells
 # Yosys leaves the active-high reset on flops that the kit lacks, so dfflegalize is told which ones exist.
@@ -34,6 +36,10 @@ $(RTL_BUILD)/pavic_seq_syn.v: rtl/pavic_seq.sv logic.mk
 $(RTL_BUILD)/pavic_seq_cosim.vvp: tb/pavic_seq_cosim.sv $(RTL_BUILD)/pavic_seq_syn.v
 	iverilog -g2012 -s pavic_seq_cosim -DFUNCTIONAL -DUNIT_DELAY= -o $@ $^ \
 	    $(SEQ_CELLS)/primitives.v $(SEQ_CELLS)/sky130_fd_sc_hd.v
+
+# Convert the netlist to a SPICE subcircuit of the kit's cells, for the power bench
+$(RTL_BUILD)/pavic_seq_syn.spice: $(RTL_BUILD)/pavic_seq_syn.v benches/verilog_to_spice.py
+	$(PYTHON) benches/verilog_to_spice.py $< $(SEQ_SPICE) $@
 
 # Run the testbench on the RTL and on the netlist
 logic: $(RTL_BUILD)/pavic_seq_syn.v

@@ -122,6 +122,13 @@ def code_figures(results):
     return figures
 
 
+def printed_code_figures(table, expected, vdd):
+    results = conversions(table, expected, vdd)
+    for r in results:
+        print(f"measure: count {r['count']:2d} code {r['code']} start to done {r['latency_ns']}")
+    return code_figures(results)
+
+
 def average(time, values, t_from, t_to):
     """Time average of a sampled waveform by the trapezoid rule."""
     if not time[0] <= t_from < t_to <= time[-1]:
@@ -142,12 +149,29 @@ def supply_power_uw(table, vdd, vaon, t_from, t_to):
 
 
 def power_figures(table, expected, vdd, vaon):
-    e0 = [c["e0_ns"] * 1e-9 for c in expected["conversions"]]
-    if len(e0) < 2:
+    """Supply power, the sequencer's share and the gated rail's lowest point over the power window."""
+    if not expected.get("window_ns"):
+        raise MeasureError("no power window")
+    t_from, t_to = (t * 1e-9 for t in expected["window_ns"])
+    starts = sum(t_from <= c["e0_ns"] * 1e-9 < t_to for c in expected["conversions"])
+    if starts < 2:
         raise MeasureError("the power window needs two conversions")
-    t_from, t_to = e0[0], e0[-1]
-    return {"active_uw": supply_power_uw(table, vdd, vaon, t_from, t_to),
-            "conversion_rate_msps": (len(e0) - 1) / (t_to - t_from) / 1e6}
+    rate = starts / (t_to - t_from)
+    active = supply_power_uw(table, vdd, vaon, t_from, t_to)
+
+    # The ammeter's + node is the sequencer's side, so a drawn current reads negative as the supplies do
+    time = column(table, "time")
+    sequencer = -vdd * average(time, column(table, "i(vsequencer)"), t_from, t_to) * 1e6
+    if not 0 < sequencer < active:
+        raise MeasureError(f"sequencer power {sequencer:.4g} uW is not between 0 and the total {active:.4g} uW")
+
+    vddg = column(table, "v(vddg)")
+    inside = [v for t, v in zip(time, vddg) if t_from < t < t_to]
+    lowest = min(inside + [value_at(time, vddg, t_from), value_at(time, vddg, t_to)])
+    return {"active_uw": active, "sequencer_uw": sequencer,
+            "energy_pj": active / (rate / 1e6),
+            "vddg_min_v": lowest,
+            "conversion_rate_msps": rate / 1e6}
 
 
 def powerdown_figures(table, expected, vaon):
@@ -208,13 +232,11 @@ def main(argv=None):
         print(f"measure: {args.bench}, {len(column(table, 'time'))} samples, vdd {vdd} V")
         if args.bench == "power":
             figures = power_figures(table, expected, vdd, environment_volts("SIGNOFF_VAON"))
+            figures |= printed_code_figures(table, expected, vdd)
         elif args.bench == "powerdown":
             figures = powerdown_figures(table, expected, environment_volts("SIGNOFF_VAON"))
         else:
-            results = conversions(table, expected, vdd)
-            for r in results:
-                print(f"measure: count {r['count']:2d} code {r['code']} start to done {r['latency_ns']}")
-            figures = code_figures(results)
+            figures = printed_code_figures(table, expected, vdd)
             if args.bench == "transfer":
                 figures["errors"] = figures.pop("code_errors")
             if args.bench == "wake":

@@ -175,11 +175,26 @@ def power_bench():
     weights = [generator.randint(0, 1) for _ in range(ROWS)]
     load_weights(line, weights)
     line.idle(1)
-    line.notes.append("power window from the first start edge over 8 conversions")
     for _ in range(9):
         line.convert([generator.randint(0, 1) for _ in range(ROWS)], weights)
         line.idle(1)
-    line.write_deck(line.edge(line.next_edge) + 5, weights)
+    first, last = line.conversions[0]["e0_ns"], line.conversions[-1]["e0_ns"]
+    line.window_ns = (first, last)
+    line.notes.append(f"power averaged from the first E0 to the ninth ({first} to {last} ns), over 8 conversions")
+
+    # Set the remaining weights and convert counts 16 and 15, so every code bit is seen high and low
+    for row, bit in enumerate(weights):
+        if not bit:
+            line.write(row, 1)
+    line.idle(1)
+    full = [1] * ROWS
+    line.convert(full, full)
+    line.idle(1)
+    line.convert(ones(set(range(ROWS)) - {generator.randrange(ROWS)}), full)
+    line.notes.append("after the window every weight is written to 1 for counts 16 and 15; weights lists the window's")
+    line.idle(2)
+    # Cap the step at 200 ps, which ran 16% faster than 100 ps with the power within 0.6 uW
+    line.write_deck(line.edge(line.next_edge) + 5, weights, step_ps=200)
 
 
 def stored_weights(line, weights):

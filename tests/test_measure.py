@@ -100,16 +100,71 @@ def test_worst_of_nothing_fails():
         measure.worst([])
 
 
+def supply_rows(sequencer_a, dip=(50.0, 1.76)):
+    """Steady supply currents, and vddg at 1.8 V with a 10 ns dip inside the window and a deeper one after it."""
+    rows = []
+    for i in range(101):
+        t = i * 1e-9
+        vddg = 1.8
+        if abs(i - dip[0]) < 5:
+            vddg = dip[1]
+        if i > 95:
+            vddg = 1.70
+        rows.append([t, -100e-6, -1e-6, sequencer_a, vddg])
+    return rows
+
+
+POWER_COLUMNS = ["i(vvdd)", "i(vvaon)", "i(vsequencer)", "v(vddg)"]
+POWER_JOB = {"window_ns": [10.0, 90.0], "conversions": [{"e0_ns": 10.0}, {"e0_ns": 50.0}, {"e0_ns": 90.0}]}
+
+
 def test_power_known_answer(tmp_path):
-    print("measure: 100 uA from 1.8 V and 1 uA from 1.8 V give 181.8 uW")
-    times = [i * 1e-9 for i in range(101)]
-    rows = [[t, -100e-6, -1e-6] for t in times]
-    write_table(tmp_path / "p.dat", ["i(vvdd)", "i(vvaon)"], rows)
+    print("measure: 100 uA and 1 uA from 1.8 V, 20 uA of it in the sequencer, two conversions in 80 ns")
+    write_table(tmp_path / "p.dat", POWER_COLUMNS, supply_rows(-20e-6))
     table = measure.read_table(tmp_path / "p.dat")
-    job = {"conversions": [{"e0_ns": 10.0}, {"e0_ns": 60.0}, {"e0_ns": 90.0}]}
-    figures = measure.power_figures(table, job, 1.8, 1.8)
+    figures = measure.power_figures(table, POWER_JOB, 1.8, 1.8)
     assert figures["active_uw"] == pytest.approx(181.8, rel=1e-6)
+    assert figures["sequencer_uw"] == pytest.approx(36.0, rel=1e-6)
     assert figures["conversion_rate_msps"] == pytest.approx(25.0)
+    assert figures["energy_pj"] == pytest.approx(181.8 / 25.0, rel=1e-6)
+    assert figures["vddg_min_v"] == pytest.approx(1.76)
+
+
+def test_power_takes_the_lower_dip_in_either_order(tmp_path):
+    write_table(tmp_path / "p.dat", POWER_COLUMNS, supply_rows(-20e-6, dip=(20.0, 1.74)))
+    table = measure.read_table(tmp_path / "p.dat")
+    assert measure.power_figures(table, POWER_JOB, 1.8, 1.8)["vddg_min_v"] == pytest.approx(1.74)
+    write_table(tmp_path / "p.dat", POWER_COLUMNS, supply_rows(-20e-6, dip=(80.0, 1.74)))
+    table = measure.read_table(tmp_path / "p.dat")
+    assert measure.power_figures(table, POWER_JOB, 1.8, 1.8)["vddg_min_v"] == pytest.approx(1.74)
+
+
+@pytest.mark.parametrize("sequencer_a", [20e-6, -200e-6])
+def test_power_rejects_a_sequencer_share_out_of_range(tmp_path, sequencer_a):
+    print(f"measure: a sequencer current of {sequencer_a * 1e6:g} uA, reversed or above the total, must fail")
+    write_table(tmp_path / "p.dat", POWER_COLUMNS, supply_rows(sequencer_a))
+    table = measure.read_table(tmp_path / "p.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.power_figures(table, POWER_JOB, 1.8, 1.8)
+
+
+@pytest.mark.parametrize("missing", POWER_COLUMNS)
+def test_power_needs_every_column(tmp_path, missing):
+    index = POWER_COLUMNS.index(missing) + 1
+    rows = [row[:index] + row[index + 1:] for row in supply_rows(-20e-6)]
+    write_table(tmp_path / "p.dat", [name for name in POWER_COLUMNS if name != missing], rows)
+    table = measure.read_table(tmp_path / "p.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.power_figures(table, POWER_JOB, 1.8, 1.8)
+
+
+@pytest.mark.parametrize("job", [{"conversions": POWER_JOB["conversions"]},
+                                 {"window_ns": [10.0, 40.0], "conversions": POWER_JOB["conversions"]}])
+def test_power_needs_a_window_with_two_conversions(tmp_path, job):
+    write_table(tmp_path / "p.dat", POWER_COLUMNS, supply_rows(-20e-6))
+    table = measure.read_table(tmp_path / "p.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.power_figures(table, job, 1.8, 1.8)
 
 
 def test_average_of_a_ramp():
@@ -266,3 +321,49 @@ def test_wake_command_prints_peak_current(tmp_path, monkeypatch, capsys):
 
 def test_wake_command_fails_without_supply_current(tmp_path, monkeypatch):
     assert run_on_stimulus("wake", tmp_path, monkeypatch) == 1
+
+
+def power_table(path, wrong=None):
+    """Ideal codes of the power stimulus with steady supply currents, 25 uA of them in the sequencer."""
+    job = json.loads((measure.CASES / "stimulus_power.json").read_text())
+    events = [(c["start_ns"], c["e0_ns"] + 6 * job["period_ns"] + 1.2, c["count"]) for c in job["conversions"]]
+    if wrong is not None:
+        start, done, count = events[wrong]
+        events[wrong] = (start, done, count ^ 2)
+    conversion_table(path, events, stop_ns=job["stop_ns"])
+    table = measure.read_table(path)
+    names = [name for name in table if name != "time"]
+    rows = [[t] + [table[name][i] for name in names] + [-200e-6, -2e-6, -25e-6, 1.79]
+            for i, t in enumerate(table["time"])]
+    write_table(path, names + POWER_COLUMNS, rows)
+
+
+def test_power_command_prints_codes_and_power(tmp_path, monkeypatch, capsys):
+    print("measure: the power command on ideal codes, 200 uA and 2 uA from 1.8 V")
+    power_table(tmp_path / "power.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VAON", "1.8")
+    assert measure.main(["power"]) == 0
+    out = capsys.readouterr().out
+    assert "code_errors = 0" in out
+    assert "conversions = 11" in out
+    assert "active_uw = 363.6" in out
+    assert "sequencer_uw = 45\n" in out
+    assert "energy_pj = 18.18\n" in out
+    assert "vddg_min_v = 1.79" in out
+
+
+def test_power_command_counts_a_wrong_code(tmp_path, monkeypatch, capsys):
+    power_table(tmp_path / "power.dat", wrong=9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VAON", "1.8")
+    assert measure.main(["power"]) == 0
+    assert "code_errors = 1" in capsys.readouterr().out
+
+
+def test_power_command_fails_without_supply_columns(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VAON", "1.8")
+    assert run_on_stimulus("power", tmp_path, monkeypatch) == 1
+    assert "no column" in capsys.readouterr().err
