@@ -170,5 +170,5 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), sf (1.62 
      - 0.137
      - 0.098
 
-At tt alone, every count from 0 to 16 and a written pattern read back by one-hot conversions gave no error, and the column drew 337.4 µW at 20 M conversions per second, not counting the sequencer.
+At tt alone, every count from 0 to 16 and a written pattern read back by one-hot conversions gave no error, and the column drew 481.8 µW at 20 M conversions per second with its sequencer in transistors, 142.7 µW of it in the sequencer (``signoff sim`` of the power bench at tt, 2026-12-20, commit d498951).
 At ss with a 200 MHz clock, start to done took 35.8 ns with no wrong code.

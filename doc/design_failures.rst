@@ -169,3 +169,18 @@ With vdd at 1.98 V, vaon at 1.62 V, ff and 85 C, the column drew 8.0 µA in powe
 The header gate driver ran on vaon, so in power-down the gate of the 400 µm high-threshold header sat 0.36 V below its source and the header leaked.
 The gate pull-up now has its source and body on vdd, and the same case draws 8.5 nA (project row pd_current_vaon_low, CI run of 2026-12-20 at 04:29 UTC (.ci/run on a clean clone of commit 0a4fd29)).
 
+
+Power bench codes left two bits unexercised
+-------------------------------------------
+
+Once the power bench checked its codes, its nine random conversions gave counts 2 to 5 alone, so code3 and code4 were never high and a netlist with either output open would still have passed.
+The stimulus now writes every weight to 1 after the power window and converts counts 16 and 15, so each code bit is seen high and low, at a cost of about 170 ns of simulated time.
+The power window and its patterns are unchanged.
+
+Sequencer above its power allocation
+------------------------------------
+
+With the sequencer in transistors, the power bench at tt gave 142.7 µW for the sequencer against the 100 µW that the plan allots it (``signoff sim`` of the power bench at commit d498951).
+The clock reaches all 36 flops on every edge, and the sequencer draws 98 µW with the clock running and no conversion.
+Nothing was changed, because the total of 481.8 µW meets the specification's 600 µW.
+Gating the clock of the conversion registers while the sequencer is idle would lower it.

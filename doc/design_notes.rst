@@ -13,6 +13,7 @@ The sequencer is synthesized to sky130_fd_sc_hd and runs in Icarus through d_cos
 Its clock-to-output is modelled once, as the 1.0 ns delay of the d_cosim instance.
 Every adc_bridge has a 1 ps delay and every dac_bridge 50 ps ramps into a kit buffer on the gated rail.
 The wrapper scrambles the sequencer's registers at power-on and whenever the gated rail is down, and holds its outputs low while the rail is down.
+The power bench alone simulates the same netlist as kit cells in transistors (see Power).
 
 Leaf schematics
 ---------------
@@ -321,11 +322,82 @@ The installed kit's sf section is fast NMOS with slow PMOS, and fs the reverse.
      - 437.6 (−8.0%)
      - 207.2 (+13.0%)
 
+Power
+-----
+
+The power bench (``benches/power.sp``) runs the sequencer as its synthesized netlist of sky130_fd_sc_hd cells in transistors, in place of d_cosim, so the active power counts every transistor of the column and of its sequencer.
+``make rtl`` converts ``build/rtl/pavic_seq_syn.v``, the netlist that the other benches cosimulate, into the subcircuit ``build/rtl/pavic_seq_syn.spice`` with ``benches/verilog_to_spice.py``.
+The converter connects each pin by name in the port order of the PDK's cell library (``sky130_fd_sc_hd.spice``), and stops on a cell or pin it can't place.
+Yosys writes row_en and ofs as one net, so the converter joins the two ports by a 1 Ω wire.
+``spice/pavic_seq_cells.spice`` wraps the subcircuit with the ports of the cosimulation subcircuit.
+signoff drops any copy of a kit cell that a deck carries and supplies the cells from the PDK's library, so they run on the corner's device models.
+The run's netlist holds all 26 cell types of the sequencer.
+
+The cells' VPWR and VPB are on the gated rail through the 0 V source vsequencer, and VGND and VNB on vss, so the bench reads the sequencer's current apart from the supplies.
+The sequencer sees the real clk, pd_hold and cmp, and its outputs drive the column's kit buffers directly.
+Its flops start from an operating point with pd high and the gated rail at 0.10 V.
+pd_hold holds their resets while the rail rises after pd falls at 3 ns, and pd_hold falls at 11 ns.
+In a scratch 30 ns run of the bench on 2026-12-20, every register output that it saved (rst, row_en, ctl0, ctl4, wsel0, wsel5, code0, code3, done, busy, trial4 and plates) was at its reset value by 6 ns.
+
+The stimulus writes 16 seeded random weights and runs nine conversions of seeded random activations, one every eight clocks at 160 MHz (20 MS/s).
+Power is averaged from the first conversion's E0 to the ninth's, over eight conversions, and the bench prints power.active_uw (both rails), power.sequencer_uw (vdd times the sequencer's current), power.energy_pj (energy per conversion) and power.vddg_min_v (the lowest gated rail in that window).
+After the window every weight is written to 1 and counts 16 and 15 are converted, so each code bit is seen high and low.
+The codes of all 11 conversions are checked (project row power_codes), so a miswired netlist fails the bench.
+A scratch copy of the wrapper with code0 and code1 swapped gave two wrong codes (count 5 read as 6 and count 2 as 1) in a ``signoff sim`` run at tt on 2026-12-20.
+
+The table compares the bench with a scratch copy that runs the same stimulus with the cosimulated sequencer.
+The transistor column is ``signoff sim signoff/pavic.toml power --corner tt`` on 2026-12-20 at commit d498951, with the core extracted and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Sequencer in transistors
+     - Sequencer in d_cosim
+   * - Active power, both rails (µW)
+     - 481.8
+     - 340.0
+   * - Sequencer's share (µW)
+     - 142.7
+     - not simulated
+   * - Energy per conversion (pJ)
+     - 24.1
+     - 17.0
+   * - Lowest gated rail in the window (V)
+     - 1.7874
+     - 1.7891
+   * - Start to done (ns)
+     - 43.62
+     - 44.44
+   * - Wrong codes, 11 conversions
+     - 0
+     - 0
+   * - CPU time (s)
+     - 449 to 480
+     - 101
+
+The total meets the specification's 600 µW with 118 µW to spare, but the sequencer takes 142.7 µW against the 100 µW that the plan allots it.
+With the clock running and no conversion (the last two periods of the run) the sequencer draws 98 µW, so about two thirds of its share is the clock of its 36 flops, which every edge reaches whether a conversion runs or not.
+Gating the clock of the conversion registers while the sequencer is idle is the way to lower it.
+The column alone draws 339.1 µW in the same run (the total less the sequencer's share).
+The CI run of 2026-12-20 at 04:29 UTC (.ci/run on a clean clone of commit 0a4fd29) gave 337.4 µW with the cosimulated sequencer and a 100 ps step, and a scratch rerun of that deck gave 337.36 µW.
+The OpenROAD flow's own power figure for the sequencer comes from the flow bench and is not compared here yet.
+
+The transistor sequencer's clock-to-output is shorter than the 1.0 ns that d_cosim models, so done rises 0.82 ns earlier, and no code changed.
+The power stimulus caps the step at 200 ps.
+Against 100 ps on the same stimulus the total moved by 0.6 µW, the sequencer's share by 0.3 µW and start to done by 0.001 ns, and the run took 16% less CPU time (449 s against 537 s).
+The run takes about three times as long as with d_cosim, and adds about 5 CPU-minutes to CI.
+
+The PDK's cell netlists give their MOSFETs no junction areas (ad, as, pd and ps), so the drains of the sequencer's cells, like those of the column's kit buffers, carry no junction capacitance.
+A scratch run whose sequencer cells were given W × 0.29 µm drains and sources with their perimeters, more than their shared diffusions really have, raised the sequencer's share to 167.2 µW and the total to 508.1 µW.
+That is the upper end of the missing junction load, and the total still meets its limit.
+
 Benches
 -------
 
 Every bench is a plain ngspice deck run by ``signoff``.
-The column benches include the column, the sequencer's subcircuit, the common harness ``benches/column_top.spice`` and a stimulus file that ``benches/stimulus.py`` writes into ``tests/cases/``.
+The column benches include the column, the sequencer's cosimulation subcircuit, the common harness ``benches/column_top.spice`` and a stimulus file that ``benches/stimulus.py`` writes into ``tests/cases/``.
+The power bench places the column and the sequencer's cells itself, because its sequencer is in transistors.
 ``benches/measure.py`` reads the waveforms each deck writes and prints the figures.
 
 .. list-table::
@@ -367,10 +439,10 @@ The column benches include the column, the sequencer's subcircuit, the common ha
      - 8
      - up to 38
    * - power
-     - nine conversions of seeded random patterns, one every eight clocks (20 MS/s)
+     - nine conversions of seeded random patterns, one every eight clocks (20 MS/s), then counts 16 and 15, with the sequencer in transistors
      - tt
      - 1
-     - 161
+     - 480 (see Power)
    * - fast
      - the convert stimulus at 200 MHz
      - ss
@@ -388,6 +460,7 @@ The column benches include the column, the sequencer's subcircuit, the common ha
      - about 1
 
 The times are from the CI run of 2026-12-20 at 04:29 UTC (.ci/run on a clean clone of commit 0a4fd29), with eight runs sharing eight cores, taken from each run's deck and log in the build tree.
+The power bench's time is from its own run at commit d498951 with one other simulation beside it.
 The whole of .ci/run took 21.2 minutes and 146 CPU-minutes, including the planted faults (the wake fault at five corners took 2.8 CPU-minutes) and the drawn core's checks.
 The offset bench takes 89 of those CPU-minutes and the transfer bench is the longest single run.
 

@@ -123,9 +123,9 @@ Figures from the CI run of 2026-12-19 at 22:39 UTC (.ci/run on a clean clone of 
      - The active-power row leaves out the sequencer
      - major
      - The sequencer runs in d_cosim and draws nothing from the simulated rails, so its share of the 600 µW is never counted.
-     - The flow's sequencer power at 160 MHz and the bench's activity is to be added to power.active_uw.
-     - power at tt, with the sequencer's share once the flow exists.
-     - open, listed in signoff/pending
+     - The power bench runs the synthesized netlist as kit cells in transistors in place of d_cosim, on the gated rail through an ammeter, and checks its codes (project row power_codes).
+     - power at tt. A scratch copy with code0 and code1 swapped gave two wrong codes.
+     - yes: 481.8 µW at tt, of which the sequencer 142.7 µW, and 0 wrong codes over 11 conversions (``signoff sim`` of the power bench at tt, 2026-12-20, commit d498951, extracted)
    * - C1
      - The transfer bench overran the run limit on a slower host
      - critical

@@ -46,7 +46,8 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), sf (1.62 
 | reset overshoot, one-unit step | 10% | 1.1% | all five, worst fs | extracted, alone |
 | reset settling error | 0.05 step | 0.024 step | all five, worst ss | extracted, alone |
 | reset settling error, core configuration | 0.05 step | 0.025 step | tt, ss, ff, worst ss | extracted, alone |
-| active power at 20 MS/s | 600 uW | 337.4 uW, column transistors only | tt | extracted |
+| active power at 20 MS/s | 600 uW | 481.8 uW, 142.7 uW of it in the sequencer's transistors (signoff sim at commit d498951) | tt | extracted |
+| wrong codes in the power bench, sequencer in transistors | 0 | 0 (signoff sim at commit d498951) | tt | extracted |
 | logic testbench failures and unknown outputs | 0 | 0 and 0 | none | none |
 | power-down right after a write, read back | 0 | 0 | tt, fs | extracted |
 | power-down current, vaon 1.62 V and vdd 1.98 V | 200 nA | 8.5 nA | ff | extracted, powered down |
@@ -88,7 +89,7 @@ make layout
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics and symbols |
-| spice/ | the hand-written column and the sequencer's cosimulation subcircuit |
+| spice/ | the hand-written column, the sequencer's cosimulation subcircuit and its wrapper in kit cells |
 | layout/ | the core's layout script, for Magic |
 | rtl/, tb/ | the sequencer, its testbench and cosimulation wrapper |
 | benches/ | ngspice decks, their stimulus generator, measurement script and plot scripts |
