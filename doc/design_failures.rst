@@ -183,3 +183,18 @@ Noise analysis refused under KLU
 
 In a scratch block deck of 2026-12-20, ngspice 45 stopped a .noise analysis with "Noise simulation is not (yet) supported with 'option KLU'", and the ``[spice]`` options of ``signoff/pavic.toml`` select KLU for every run.
 The model's block deck switches to the sparse solver with ``option sparse`` in its control block, after its operating point, AC and DC analyses.
+
+Power bench codes left two bits unexercised
+-------------------------------------------
+
+Once the power bench checked its codes, its nine random conversions gave counts 2 to 5 alone, so code3 and code4 were never high and a netlist with either output open would still have passed.
+The stimulus now writes every weight to 1 after the power window and converts counts 16 and 15, so each code bit is seen high and low, at a cost of about 170 ns of simulated time.
+The power window and its patterns are unchanged.
+
+Sequencer above its power allocation
+------------------------------------
+
+With the sequencer in transistors, the power bench at tt gave 142.7 µW for the sequencer against the 100 µW that the plan allots it (``signoff sim`` of the power bench at commit d498951).
+The clock reaches all 36 flops on every edge, and the sequencer draws 98 µW with the clock running and no conversion.
+Nothing was changed, because the total of 481.8 µW meets the specification's 600 µW.
+Gating the clock of the conversion registers while the sequencer is idle would lower it.
