@@ -1,4 +1,4 @@
-# PAVIC sequencer synthesis, cosimulation build and testbench
+# PAVIC sequencer synthesis, cosimulation build, testbench and flow
 
 BUILD ?= build
 PDK_ROOT ?= /opt/pdk
@@ -7,7 +7,7 @@ RTL_BUILD := $(BUILD)/rtl
 SEQ_LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: rtl logic
+.PHONY: rtl logic flow
 
 rtl: $(RTL_BUILD)/pavic_seq_syn.v $(RTL_BUILD)/pavic_seq_cosim.vvp
 
@@ -37,5 +37,8 @@ $(RTL_BUILD)/pavic_seq_cosim.vvp: tb/pavic_seq_cosim.sv $(RTL_BUILD)/pavic_seq_s
 
 # Run the testbench on the RTL and on the netlist
 logic: $(RTL_BUILD)/pavic_seq_syn.v
-	bash tb/run_logic.sh
 	bash tb/run_logic.sh $(RTL_BUILD)/pavic_seq_syn.v
+
+# Run the sequencer through the stock OpenROAD flow and print its figures
+flow:
+	bash flow/run_flow.sh

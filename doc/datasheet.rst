@@ -72,7 +72,9 @@ You must observe the following rules. The benches exercise each of them at its l
      - The activations drive the row plates directly and act on the floating node from the first falling edge until the last strobe.
    * - pd may rise only after the rising edge that follows the rising edge that registered the last write.
      - The word line of a write is high in the low phase after its registering edge. A pd that rises earlier clamps the word line and the weight keeps its old value.
-   * - A start given 10 ns or more after pd falls is taken.
+   * - start must be low at the rising edge after done rises, unless the next conversion is to begin there. A start still high at that edge begins it, so done and code stay valid for one clock period only.
+     - The sequencer is idle again at that edge and takes start as at any idle edge.
+   * - After pd falls, start and write are taken from the first rising edge that follows the second falling edge of clk. A request at an earlier edge is ignored and leaves the weights unchanged. At 160 MHz a request given 10 ns or more after pd falls is therefore taken.
      - pd_hold holds the sequencer in reset until the second full falling edge after pd falls, while the gated rail settles.
 
 Conversion

@@ -45,6 +45,23 @@ module pavic_seq_tb;
 
     always #(HALF_PERIOD) if (clock_on) clk = !clk;
 
+    // Header's pd_hold flops, in use from the wake-up test on
+    // pd sets them at once, and the second falling edge after pd falls releases pd_hold, 0.4 ns late as in the column.
+    localparam real PD_HOLD_DELAY = 0.4;
+    logic pd = 1'b0;
+    logic pd_first = 1'b0;
+    logic header_on = 1'b0;
+
+    always @(posedge pd) if (header_on) begin
+        pd_first = 1'b1;
+        pd_hold = 1'b1;
+    end
+
+    always @(negedge clk) if (header_on && pd === 1'b0) begin
+        pd_hold <= #(PD_HOLD_DELAY) pd_first;
+        pd_first <= #(PD_HOLD_DELAY) 1'b0;
+    end
+
     // Column model
     wire        rst_column, row_en_column, ofs_column, wbit_column;
     wire [4:0]  ctl_column;
@@ -249,6 +266,7 @@ module pavic_seq_tb;
 
     logic [15:0] pattern;
     logic [15:0] activation;
+    logic [15:0] saved;
     integer earlier_failures;
 
     initial begin
@@ -366,6 +384,91 @@ module pavic_seq_tb;
         expect_true(weight === 16'h3c3c, $sformatf("pd_hold, weights %h after writes in power-down", weight));
         convert(4);
         $display("pd_hold: %0d failures", failures - earlier_failures);
+
+        // Start held high across done
+        $display("start held: start high from E0 until the edge after done, activations changed between");
+        earlier_failures = failures;
+        write_weights(16'h7b1e);
+        activations = 16'h0f0f;
+        @(negedge clk);
+        start = 1'b1;
+        @(posedge clk);
+        repeat (6) @(posedge clk);
+        #(SETTLE);
+        expect_true(done === 1'b1 && code === count_ones(activations & weight),
+            $sformatf("start held, code %0d (done %b) for count %0d", code, done, count_ones(activations & weight)));
+        @(negedge clk);
+        activations = 16'hf0f0;
+        @(posedge clk);
+        #(SETTLE);
+        expect_true(done === 1'b0 && rst === 1'b0 && code === 5'd0,
+            $sformatf("start held, the edge after done left done %b, rst %b, code %0d", done, rst, code));
+        @(negedge clk);
+        start = 1'b0;
+        repeat (6) @(posedge clk);
+        #(SETTLE);
+        expect_true(done === 1'b1 && code === count_ones(activations & weight),
+            $sformatf("start held, second code %0d (done %b) for count %0d", code, done, count_ones(activations & weight)));
+        repeat (2) @(posedge clk);
+        #(SETTLE);
+        expect_true(done === 1'b1 && rst === 1'b1 && code === count_ones(activations & weight),
+            $sformatf("start held, code %0d (done %b) two edges after start fell", code, done));
+        $display("start held: %0d failures", failures - earlier_failures);
+
+        // Write while pd falls in the high phase
+        $display("wake: write from the cycle in which pd falls, pd falling 1 ns after a rising edge");
+        earlier_failures = failures;
+        header_on = 1'b1;
+        @(posedge clk);
+        #(1.0);
+        pd = 1'b1;
+        repeat (4) @(posedge clk);
+        #(1.0);
+        saved = weight;
+        pd = 1'b0;
+        we = 1'b1;
+        waddr = 4'd9;
+        wdata = !saved[9];
+        @(posedge clk);
+        #(SETTLE);
+        expect_true(pd_hold === 1'b1 && wsel === 16'b0, $sformatf("wake, wsel %h at the edge before pd_hold fell", wsel));
+        @(posedge clk);
+        #(SETTLE);
+        expect_true(pd_hold === 1'b0 && wsel === 16'h0200, $sformatf("wake, wsel %h at the first edge after pd_hold fell", wsel));
+        expect_true(weight === saved, $sformatf("wake, weights %h before the first honoured write, expected %h", weight, saved));
+        @(negedge clk);
+        idle_inputs;
+        @(posedge clk);
+        #(SETTLE);
+        expect_true(weight === (saved ^ 16'h0200), $sformatf("wake, weights %h after the first honoured write", weight));
+        $display("wake: write, %0d failures", failures - earlier_failures);
+
+        // Start while pd falls in the low phase
+        $display("wake: start from the cycle in which pd falls, pd falling 0.5 ns after a falling edge");
+        earlier_failures = failures;
+        activations = 16'hffff;
+        @(posedge clk);
+        #(1.0);
+        pd = 1'b1;
+        repeat (4) @(negedge clk);
+        #(0.5);
+        pd = 1'b0;
+        start = 1'b1;
+        repeat (2) begin
+            @(posedge clk);
+            #(SETTLE);
+            expect_true(pd_hold === 1'b1 && rst === 1'b1 && done === 1'b0, $sformatf("wake, rst %b at an edge before pd_hold fell", rst));
+        end
+        @(posedge clk);
+        #(SETTLE);
+        expect_true(pd_hold === 1'b0 && rst === 1'b0, $sformatf("wake, rst %b at the first edge after pd_hold fell", rst));
+        @(negedge clk);
+        start = 1'b0;
+        repeat (6) @(posedge clk);
+        #(SETTLE);
+        expect_true(done === 1'b1 && code === count_ones(weight), $sformatf("wake, code %0d for count %0d", code, count_ones(weight)));
+        header_on = 1'b0;
+        $display("wake: start, %0d failures", failures - earlier_failures);
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

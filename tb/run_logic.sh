@@ -5,37 +5,54 @@ set -euo pipefail
 
 cd "$(dirname "$0")/.."
 work="${SIGNOFF_DIR:-build/logic}"
+netlist="${1:-build/rtl/pavic_seq_syn.v}"
+cells="${PDK_ROOT:-/opt/pdk}/${PDK:-sky130A}/libs.ref/sky130_fd_sc_hd/verilog"
 mkdir -p "$work"
 
-# Select the RTL, or a netlist given as the argument on the kit's functional cell models
-if [ $# -ge 1 ]; then
-    cells="${PDK_ROOT:-/opt/pdk}/${PDK:-sky130A}/libs.ref/sky130_fd_sc_hd/verilog"
-    sources=(-DFUNCTIONAL -DUNIT_DELAY= "$1" "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v")
-    echo "logic: netlist $1 on functional cell models"
-else
-    sources=(rtl/pavic_seq.sv)
-    echo "logic: RTL rtl/pavic_seq.sv"
-fi
-
-# Compile
-if ! iverilog -g2012 -s pavic_seq_tb -o "$work/pavic_seq_tb.vvp" tb/pavic_seq_tb.sv "${sources[@]}"; then
-    echo "logic: compilation failed" >&2
+# Check the synthesized netlist, which this bench does not build
+if [ ! -s "$netlist" ]; then
+    echo "logic: no synthesized netlist at $netlist (make rtl writes it)" >&2
     exit 1
 fi
 
-# Simulate
-log="$work/pavic_seq_tb.log"
-if ! vvp -n "$work/pavic_seq_tb.vvp" | tee "$log"; then
-    echo "logic: simulation failed" >&2
-    exit 1
-fi
+# Run the testbench on one design and keep its two figures
+declare -A failures unknowns
+run_bench() {
+    local name=$1
+    shift
+    echo "logic: $name run on $1"
+    if ! iverilog -g2012 -s pavic_seq_tb -o "$work/$name.vvp" tb/pavic_seq_tb.sv "$@"; then
+        echo "logic: $name compilation failed" >&2
+        return 1
+    fi
+    if ! vvp -n "$work/$name.vvp" > "$work/$name.log"; then
+        sed "s/^/$name: /" "$work/$name.log"
+        echo "logic: $name simulation failed" >&2
+        return 1
+    fi
+    sed "s/^/$name: /" "$work/$name.log"
+    local figure
+    for figure in failures unknown_outputs; do
+        if ! grep -Eq "^$figure = [0-9]+$" "$work/$name.log"; then
+            echo "logic: no '$figure' line in the $name run" >&2
+            return 1
+        fi
+    done
+    failures[$name]=$(sed -n 's/^failures = //p' "$work/$name.log")
+    unknowns[$name]=$(sed -n 's/^unknown_outputs = //p' "$work/$name.log")
+}
 
-# Check that both figures were printed
-status=0
-for figure in failures unknown_outputs; do
-    if ! grep -Eq "^$figure = [0-9]+$" "$log"; then
-        echo "logic: no '$figure' line in the simulation output" >&2
-        status=1
+# Run on the RTL, then on the netlist with the kit's functional cell models
+run_bench rtl rtl/pavic_seq.sv
+run_bench netlist "$netlist" -DFUNCTIONAL -DUNIT_DELAY= "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v"
+
+# Report each run, then both together
+for name in rtl netlist; do
+    if [ "${failures[$name]}" -ne 0 ] || [ "${unknowns[$name]}" -ne 0 ]; then
+        echo "logic: the $name run FAILED with ${failures[$name]} failed checks and ${unknowns[$name]} unknown output bits"
+    else
+        echo "logic: the $name run passed"
     fi
 done
-exit $status
+echo "failures = $(( failures[rtl] + failures[netlist] ))"
+echo "unknown_outputs = $(( unknowns[rtl] + unknowns[netlist] ))"
