@@ -18,22 +18,14 @@ report_checks -path_delay min_max -corner slow -group_path_count 40 -format end 
 report_checks -path_delay min_max -corner fast -group_path_count 40 -format end >> $reports
 report_check_types -max_slew -max_capacitance -max_fanout -violators >> $reports
 
-# Print the worst slack at each timing corner, then over both
-set setup {}
-set hold {}
+# Print the worst slack at each timing corner
 foreach corner {slow fast} {
-    set corner_setup [sta::worst_slack -max -corner $corner]
-    set corner_hold [sta::worst_slack -min -corner $corner]
-    puts [format "figure: %s corner, setup slack %.3f ns, hold slack %.3f ns" $corner $corner_setup $corner_hold]
-    lappend setup $corner_setup
-    lappend hold $corner_hold
+    puts [format "figure: %s corner, setup slack %.4f ns, hold slack %.4f ns" $corner \
+        [sta::worst_slack -max -corner $corner] [sta::worst_slack -min -corner $corner]]
 }
-puts [format "figure: setup_slack_ns %.4f" [tcl::mathfunc::min {*}$setup]]
-puts [format "figure: hold_slack_ns %.4f" [tcl::mathfunc::min {*}$hold]]
 
 # Measure each output's clock-to-output at the slow corner, from the ideal edge that launched it
 set period [get_property [get_clocks clk] period]
-set worst 0.0
 foreach port [lsort [lmap pin [all_outputs] {get_full_name $pin}]] {
     set delay -1.0
     foreach edge {rise fall} offset [list 0.0 [expr {$period / 2.0}]] {
@@ -45,10 +37,8 @@ foreach port [lsort [lmap pin [all_outputs] {get_full_name $pin}]] {
     if { $delay < 0.0 } {
         error "no timed path to $port"
     }
-    puts [format "figure: clock to output %s %.3f ns" $port $delay]
-    set worst [expr {max($worst, $delay)}]
+    puts [format "figure: clock to output %s %.4f ns" $port $delay]
 }
-puts [format "figure: clock_to_output_ns %.4f" $worst]
 
 # Count the antenna violations of the routed nets
 puts "figure: antenna_violations [check_antennas -report_file $::env(REPORTS_DIR)/pavic_antennas.log]"

@@ -61,37 +61,16 @@ if ! openroad -exit -no_init -threads 1 flow/figures.tcl > "$work/figures.log" 2
 fi
 sed -n 's/^figure: \(.* corner,\|clock to output\)/flow: \1/p' "$work/figures.log"
 
-# Read one figure from the session's log
-figure() {
-    local value
-    value=$(sed -n "s/^figure: $1 \([-0-9.e+]*\)$/\1/p" "$work/figures.log")
-    [ -n "$value" ] || { echo "flow: no $1 in the figures log" >&2; return 1; }
-    echo "$value"
-}
-setup=$(figure setup_slack_ns)
-hold=$(figure hold_slack_ns)
-output=$(figure clock_to_output_ns)
-antenna=$(figure antenna_violations)
-power=$(figure power_uw)
-
-# Count the detailed router's violations from its report and its log
-drc_log=$(sed -n 's/.*Number of violations = \([0-9]*\)\.$/\1/p' "$work/logs/sky130hd/pavic_seq/base/5_2_route.log" | tail -1)
-[ -n "$drc_log" ] || { echo "flow: no violation count in the detailed router's log" >&2; exit 1; }
-[ -f "$reports/5_route_drc.rpt" ] || { echo "flow: no detailed routing report" >&2; exit 1; }
-drc_report=$(grep -c "violation type" "$reports/5_route_drc.rpt" || true)
-if [ "$drc_report" -ne "$drc_log" ]; then
-    echo "flow: the router's log gives $drc_log violations and its report $drc_report" >&2
+# Read the figures, and count the detailed router's violations from its log and its report
+if ! python3 flow/flow_figures.py "$work/figures.log" "$work/logs/sky130hd/pavic_seq/base/5_2_route.log" \
+        "$reports/5_route_drc.rpt" > "$work/figures.txt"; then
+    echo "flow: the figures could not be read" >&2
     exit 1
 fi
-echo "flow: routing DRC violations $drc_log, antenna violations $antenna"
 
 # Report the CPU time of this script and everything it ran
 times > "$work/times.log"
 cpu=$(awk 'END { split($1, user, "m"); split($2, kernel, "m"); printf "%.0f", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2] }' "$work/times.log")
 echo "flow: finished after $(( $(date +%s) - start )) s, $cpu CPU-s"
 
-echo "violations = $(( drc_log + antenna ))"
-echo "setup_slack_ns = $setup"
-echo "hold_slack_ns = $hold"
-echo "clock_to_output_ns = $output"
-echo "power_uw = $power"
+cat "$work/figures.txt"

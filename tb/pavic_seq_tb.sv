@@ -46,7 +46,8 @@ module pavic_seq_tb;
     always #(HALF_PERIOD) if (clock_on) clk = !clk;
 
     // Header's pd_hold flops, in use from the wake-up test on
-    // pd sets them at once, and the second falling edge after pd falls releases pd_hold, 0.4 ns late as in the column.
+    // pd sets them at once, and the second falling edge after pd falls releases pd_hold 0.4 ns later,
+    // inside the 0.31 to 0.65 ns that the column shows.
     localparam real PD_HOLD_DELAY = 0.4;
     logic pd = 1'b0;
     logic pd_first = 1'b0;
