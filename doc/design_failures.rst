@@ -169,3 +169,26 @@ With vdd at 1.98 V, vaon at 1.62 V, ff and 85 C, the column drew 8.0 µA in powe
 The header gate driver ran on vaon, so in power-down the gate of the 400 µm high-threshold header sat 0.36 V below its source and the header leaked.
 The gate pull-up now has its source and body on vdd, and the same case draws 8.5 nA (project row pd_current_vaon_low, CI run of 2026-12-20 at 04:29 UTC (.ci/run on a clean clone of commit 0a4fd29)).
 
+
+Slow set flops in the sequencer
+-------------------------------
+
+In the first flow runs at 200 MHz, ctl and rst left the sequencer 1.8 to 1.96 ns after the rising edge at ss_100C_1v60.
+Synthesis had mapped the registers that reset to 1 onto dfstp cells, whose output rises 1.2 ns after the clock at ss, against 0.8 ns for dfrtp.
+ORFS also buffered every port, which added about 0.2 ns.
+The flow now leaves out set-type flops and port buffers, and those outputs take 1.47 to 1.54 ns (flow bench at commit e5e9b6a).
+
+Falling-edge output constraints dropped
+---------------------------------------
+
+A ``set_output_delay`` without ``-add_delay`` replaced the falling-edge constraints that an earlier line had set on the same ports, so a flow run timed the outputs against the rising edge alone and let ctl leave 2.2 ns after its edge unreported.
+Every later ``set_output_delay`` on a port now carries ``-add_delay``, and the constraints that the flow writes out hold both edges.
+
+Sequencer slower than the column's model
+----------------------------------------
+
+The column benches delay every sequencer output by 1.0 ns, the slow-corner figure that the plan expected from static timing.
+The routed sequencer takes 1.39 to 1.54 ns at ss_100C_1v60 with the 5% derate, and 1.74 ns for row_en and ofs after the falling edge (flow bench at commit e5e9b6a).
+At ss and 200 MHz, copies of the fast bench read count 8 as 7 and 15 as 16 once the outputs are 1.55 ns late, and with them 1.5 ns late, cmp reaches the sequencer 0.04 ns before the edge that samples it.
+The fast bench passes only because its cosimulated sequencer samples cmp with no setup time.
+This is not fixed: the flow bench misses setup by 0.614 ns at 200 MHz, and a scratch flow run at 160 MHz meets it by 0.109 ns (both described under Sequencer flow in the design notes).

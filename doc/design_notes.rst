@@ -395,3 +395,104 @@ The column benches run with KLU, a 100 ps step cap and XSPICE's trtol restored t
 The power-down bench keeps a 20 ps cap, because its 100 ns average of a few nA read 18.5 nA at ff with 100 ps against 7.4 nA with 20 ps.
 The core benches keep trapezoidal integration at 50 ps in the reset bench, and the offset bench uses gear at 50 ps with seven bisection passes.
 On the offset bench at ss with 30 mismatch samples, the worst error moved from 0.2402 to 0.2383 step with those two changes, and its CPU time over the five corners fell from 152 CPU-minutes (CI run of commit bd92ff5 on 2026-12-20, which took 30.3 minutes and 191 CPU-minutes in all) to 89.
+
+Sequencer flow
+--------------
+
+``flow/run_flow.sh`` takes ``rtl/pavic_seq.sv`` through the kit's stock OpenROAD-flow-scripts flow for sky130hd, from synthesis through detailed routing to the final report, and then prints the figures of the flow bench.
+Run it with ``signoff sim signoff/pavic.toml flow`` or ``make flow``.
+It writes into the bench's run folder, or into ``build/flow`` when you run it by hand, and gives ORFS a copy of ``flow/config.mk`` and ``flow/pavic_seq.sdc`` there, so nothing is written beside the sources or under the flow's installation.
+The flow runs on one core (``FLOW_CORES`` sets another count).
+After the flow, ``flow/figures.tcl`` times the routed design in one OpenROAD session and ``flow/flow_figures.py`` picks the worst figures from its log (tested in ``tests/test_flow_figures.py``).
+The run of the flow bench at commit e5e9b6a took 146 CPU-s and 144 s of wall time on one core, and two earlier runs of the same configuration took 139 and 148 CPU-s.
+
+Timing is checked at sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95 (``CORNERS = slow fast``) with a 5% derate on every cell and net, early and late, and a 5 ns clock, the 200 MHz of the fast bench.
+The configuration departs from the platform's defaults in two places.
+Set-type flops are not used, because dfstp_1 takes 1.2 ns from clock to output at ss against 0.8 ns for dfrtp_1, so the registers that reset to 1 (rst and ctl) are reset flops with an inverter on each side.
+The flow adds no port buffers (``DONT_BUFFER_PORTS``), because a kit buffer of the column follows every output, and this saves about 0.2 ns on each output.
+
+The constraints follow the column, and the table names the run behind each figure.
+The scratch runs are ``signoff sim`` runs of copies of the column benches on 2026-12-20, with the core extracted, in which only the saved nodes and the sequencer's output delays were changed (the delay of the d_cosim instance, or one digital delay per output group). They are not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Timed against
+     - Delay (ns)
+     - Source
+   * - start, we, waddr, wdata
+     - rising edge
+     - 0.5 to 2.5
+     - The column benches change them 0.5 ns after a rising edge, and the logic testbench at the falling edge.
+   * - cmp
+     - falling edge
+     - 0.6 to 2.5
+     - 0.67 ns at the earliest (wake bench copy at ff), and up to 2.46 ns during the trials in the fast bench copy at ss with the outputs 1.5 ns late.
+   * - pd_hold
+     - falling edge
+     - 0.3 to 0.7
+     - The header's flops release it 0.31 ns (ff) and 0.65 ns (ss) after a falling edge (wake bench copies). Its release is checked for recovery and removal. Its rise, while pd is high and the outputs are isolated, is not timed.
+   * - every output
+     - either edge
+     - within 1.5
+     - Fast bench copies at ss: no wrong code with every output 1.5 ns late, two wrong codes (count 8 read as 7, 15 as 16) with 1.55, 1.6 and 2.0 ns.
+   * - row_en, ofs
+     - either edge
+     - within 2.0
+     - Fast bench copy at ss: no wrong code with these 2.0 ns late and the other outputs 1.5 ns late.
+
+The figures below are from ``signoff sim signoff/pavic.toml flow`` on 2026-12-20 at commit e5e9b6a, and the runs at commit a008be9 gave the same.
+The clock-to-output is counted from the clock edge at the clk pin to the output pin, at the slow corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - Routing DRC violations, antenna violations
+     - 0, 0
+   * - Worst setup slack, slow and fast corner (ns)
+     - −0.614, −0.134
+   * - Worst hold slack, slow and fast corner (ns)
+     - 0.176, 0.303
+   * - Clock-to-output of wsel, wbit, code and done (ns)
+     - 1.39 to 1.45
+   * - Clock-to-output of rst and ctl (ns)
+     - 1.47 to 1.54
+   * - Clock-to-output of row_en and ofs, after the falling edge (ns)
+     - 1.74
+   * - Power at 160 MHz, tt_025C_1v80 (µW)
+     - 469.7
+   * - Cells, area, die
+     - 144 cells, 1708 µm², 67.0 × 67.0 µm
+
+The column benches model the sequencer's clock-to-output as one 1.0 ns delay.
+The routed sequencer is slower by 0.4 to 0.5 ns on every output at the slow corner, and by 0.74 ns on row_en and ofs, which pass through an AND gate after the falling-edge flop.
+The clock tree alone takes 0.53 ns (two levels of clkbuf_8), and a reset flop about 0.8 ns.
+The bench prints the latest of them as flow.clock_to_output_ns.
+
+The setup miss is in the trial loop, not in the sequencer alone.
+A trial bit leaves the sequencer after a rising edge, moves its plate and fg, and is strobed about 0.8 ns after the next falling edge, and the latch's decision must then reach the sequencer's registers before the next rising edge.
+At ss and 200 MHz the plates must move within 1.5 ns of the rising edge for a right code, and the decision then arrives 2.46 ns after the falling edge, 0.04 ns ahead of the edge that samples it, where the sequencer needs about 0.6 ns from cmp to its registers.
+The miss at the fast corner has the same cause, because the constraints give cmp one arrival time for both corners.
+The fast bench does not show this, because its cosimulated sequencer samples cmp through a 1 ps bridge with no setup time and sets its outputs 1.0 ns after the edge.
+At 160 MHz the loop closes.
+A copy of the convert bench at ss with every output 2.0 ns late gave no wrong code, with cmp at most 2.35 ns after the falling edge during the trials, and a scratch flow run with a 6.25 ns clock, outputs within 2.0 ns and cmp at 2.4 ns met setup by 0.109 ns and hold by 0.174 ns, with no routing or antenna violation.
+
+The flow's slow Liberty is the hot one (100 C).
+On the same routed design, sky130_fd_sc_hd__ss_n40C_1v60 gives a setup slack of −0.894 ns at 200 MHz and −0.174 ns in the 160 MHz scratch run, because the kit's flops are slower cold at 1.60 V.
+The kit has no slow Liberty at the specification's 0 C, which lies between the two.
+
+The power comes from OpenSTA's ``report_power`` at the typical Liberty (the flow's own libraries are slow and fast, so the typical one is read beside them), with the clock set to 6.25 ns and the parasitics of the routed design.
+The activity is read from a VCD of ``flow/pavic_seq_power_tb.sv`` on the routed netlist with the kit's functional cell models and no delays, so glitches are not counted.
+That workload converts once every eight clocks at 160 MHz (20 MS/s), as the power bench does, with a random decision after every falling edge.
+The 36 flops take 262 µW, nearly all of it from their clock pins, the clock tree 150 µW and the gates 58 µW.
+This is above the 100 µW that the plan allocated to the sequencer.
+
+The logic bench (``tb/run_logic.sh``) runs the testbench on the RTL and on ``build/rtl/pavic_seq_syn.v`` with the kit's functional cell models, prints each run's result, and sums the failures and unknown output bits of both.
+It builds nothing, and it fails when the netlist is missing.
+Beside the earlier cases, the testbench holds start high from E0 until the rising edge after done, where the next conversion begins, and it models the header's pd_hold flops to give a write and then a start in the cycle in which pd falls.
+It checks that the requests at the edges before pd_hold falls are ignored, that the weights are unchanged, and that the first rising edge after pd_hold falls takes the request.
+Both runs gave 0 failures and 0 unknown outputs in ``signoff sim signoff/pavic.toml logic`` on 2026-12-20 at commits a008be9 and e5e9b6a, in 1.6 CPU-s.
+With ``tests/faults/sar_keeps_on_zero.patch`` applied to a scratch copy, the RTL run failed 1001 checks and the netlist run, synthesized again, 1001 too.
