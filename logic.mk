@@ -1,4 +1,4 @@
-# PAVIC sequencer synthesis, cosimulation build and testbench
+# PAVIC sequencer synthesis, cosimulation build, testbench and flow
 
 BUILD ?= build
 PDK_ROOT ?= /opt/pdk
@@ -9,7 +9,7 @@ SEQ_LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__
 SEQ_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
 SEQ_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: rtl logic
+.PHONY: rtl logic flow
 
 rtl: $(RTL_BUILD)/pavic_seq_syn.v $(RTL_BUILD)/pavic_seq_cosim.vvp $(RTL_BUILD)/pavic_seq_syn.spice
 
@@ -43,5 +43,8 @@ $(RTL_BUILD)/pavic_seq_syn.spice: $(RTL_BUILD)/pavic_seq_syn.v benches/verilog_t
 
 # Run the testbench on the RTL and on the netlist
 logic: $(RTL_BUILD)/pavic_seq_syn.v
-	bash tb/run_logic.sh
 	bash tb/run_logic.sh $(RTL_BUILD)/pavic_seq_syn.v
+
+# Run the sequencer through the stock OpenROAD flow and print its figures
+flow:
+	bash flow/run_flow.sh

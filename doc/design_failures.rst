@@ -198,3 +198,26 @@ With the sequencer in transistors, the power bench at tt gave 142.7 µW for the 
 The clock reaches all 36 flops on every edge, and the sequencer draws 98 µW with the clock running and no conversion.
 Nothing was changed, because the total of 481.8 µW meets the specification's 600 µW.
 Gating the clock of the conversion registers while the sequencer is idle would lower it.
+
+Slow set flops in the sequencer
+-------------------------------
+
+In the first flow runs at 200 MHz, ctl and rst left the sequencer 1.8 to 1.96 ns after the rising edge at ss_100C_1v60.
+Synthesis had mapped the registers that reset to 1 onto dfstp cells, whose output rises 1.2 ns after the clock at ss, against 0.8 ns for dfrtp.
+ORFS also buffered every port, which added about 0.2 ns.
+The flow now leaves out set-type flops and port buffers, and those outputs take 1.47 to 1.54 ns (flow bench at commit e5e9b6a).
+
+Falling-edge output constraints dropped
+---------------------------------------
+
+A ``set_output_delay`` without ``-add_delay`` replaced the falling-edge constraints that an earlier line had set on the same ports, so a flow run timed the outputs against the rising edge alone and let ctl leave 2.2 ns after its edge unreported.
+Every later ``set_output_delay`` on a port now carries ``-add_delay``, and the constraints that the flow writes out hold both edges.
+
+Sequencer slower than the column's model
+----------------------------------------
+
+The column benches delay every sequencer output by 1.0 ns, the slow-corner figure that the plan expected from static timing.
+The routed sequencer takes 1.39 to 1.54 ns at ss_100C_1v60 with the 5% derate, and 1.74 ns for row_en and ofs after the falling edge (flow bench at commit e5e9b6a).
+At ss and 200 MHz, copies of the fast bench read count 8 as 7 and 15 as 16 once the outputs are 1.55 ns late, and with them 1.5 ns late, cmp reaches the sequencer 0.04 ns before the edge that samples it.
+The fast bench passes only because its cosimulated sequencer samples cmp with no setup time.
+This is not fixed: the flow bench misses setup by 0.614 ns at 200 MHz, and a scratch flow run at 160 MHz meets it by 0.109 ns (both described under Sequencer flow in the design notes).
