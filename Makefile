@@ -71,11 +71,20 @@ transfer-corners: all
 	    cp $(BUILD)/signoff/pavic.sim.transfer/spec/transfer/$$corner/post.log $(BUILD)/transfer_corners/$$corner.log || exit 1; \
 	done
 
-# Redraw the datasheet's conversion and layout plots (needs matplotlib)
+# Redraw the datasheet's plots (needs matplotlib)
+# The mismatch, power-down and power plots read a whole signoff run of signoff/pavic.toml in SIGNOFF_RUN,
+# which RUN_LABEL must name, and the transfer plot reads make transfer-corners, which TRANSFER_LABEL names.
+SIGNOFF_RUN ?= $(BUILD)/signoff/pavic
 plots: all
+	@test -n "$(RUN_LABEL)" && test -n "$(TRANSFER_LABEL)" || { echo "plots: give RUN_LABEL and TRANSFER_LABEL"; exit 1; }
 	signoff sim signoff/pavic.toml waveform --corner tt
 	$(PYTHON) benches/plot.py conversion $(BUILD)/signoff/pavic.sim.waveform/spec/waveform/tt/waveform.dat doc/conversion_tt.png \
-	    --label "signoff sim of the waveform bench at tt, $$(date -u +%Y-%m-%d)"
+	    --label "signoff sim of the waveform bench at tt, commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), extracted core"
+	$(PYTHON) benches/plot.py transfer $(BUILD)/transfer_corners doc/transfer.png --label "$(TRANSFER_LABEL)"
+	$(PYTHON) benches/plot.py mismatch $(SIGNOFF_RUN)/spec/values.csv doc/mismatch.png --label "$(RUN_LABEL)"
+	$(PYTHON) benches/plot.py powerdown $(SIGNOFF_RUN)/spec/values.csv doc/powerdown.png --label "$(RUN_LABEL)"
+	$(PYTHON) benches/plot.py power $(SIGNOFF_RUN)/spec/power/tt/power.dat doc/power.png --label "$(RUN_LABEL)" \
+	    --sequencer "i(vsequencer)"
 	$(PYTHON) benches/plot_layout.py $(LAYOUT)/pavic_core.gds doc/core_layout.png \
 	    --label "make layout at commit $$(git rev-parse --short HEAD)"
 

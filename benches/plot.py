@@ -188,8 +188,9 @@ def power(args):
     time = measure.column(table, "time")
     rails = [-(args.vdd * i_vdd + args.vaon * i_vaon) for i_vdd, i_vaon
              in zip(measure.column(table, "i(vvdd)"), measure.column(table, "i(vvaon)"))]
-    edges = [c["e0_ns"] * 1e-9 for c in expected["conversions"]]
-    if len(edges) < 2:
+    t_from, t_to = (t * 1e-9 for t in expected["window_ns"])
+    edges = [c["e0_ns"] * 1e-9 for c in expected["conversions"] if t_from <= c["e0_ns"] * 1e-9 < t_to] + [t_to]
+    if len(edges) < 3:
         raise PlotError("the power plot needs two conversions")
     sequencer = None
     if args.sequencer:
@@ -211,6 +212,7 @@ def power(args):
         smooth_sequencer = [measure.average(time, sequencer, t, t + period) * 1e6 for t in grid[:-8]]
         top.plot([(t - edges[0]) * 1e9 for t in grid[:-8]], smooth_sequencer, linewidth=0.8, label="sequencer")
     top.axhline(average_uw, color="grey", linestyle=":", label=f"average {average_uw:.0f} uW")
+    top.axhline(600, color="black", linestyle="--", linewidth=0.8, label="limit of the average, 600 uW")
     top.set_xlabel("ns from the first start edge")
     top.set_ylabel("uW, one-period average")
     top.legend(fontsize=7, loc="upper right")
