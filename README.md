@@ -62,7 +62,7 @@ What is not met or not built yet is listed in `signoff/pending`, with its reason
 
 ## Use
 
-You need the SKY130 kit under `$PDK_ROOT` (sky130A), xschem, ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout, Python 3 with pytest, and the `signoff` command, the project's sign-off tool.
+You need the SKY130 kit under `$PDK_ROOT` (sky130A), xschem, ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, Python 3 with pytest, and the `signoff` command, the project's sign-off tool.
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`.
 
 Run one whole-column conversion bench at tt and print its codes:
@@ -83,8 +83,14 @@ Draw the core (capacitor array, reset switch and comparator) into `build/layout/
 make layout
 ```
 
+Run the sequencer through the kit's stock OpenROAD flow and print its slack, violations and power:
+
+```
+make flow
+```
+
 `.ci/run` installs what it needs and calls `make test`.
-`make plots` redraws the datasheet's conversion and layout plots and needs matplotlib as well.
+`make transfer-corners` converts every count at every corner (about 40 CPU-minutes), and `make plots` redraws the datasheet's plots from a whole sign-off run and from that sweep. It needs matplotlib as well.
 
 ## Layout of the project
 
@@ -94,6 +100,8 @@ make layout
 | spice/ | the hand-written column, the sequencer's cosimulation subcircuit and its wrapper in kit cells |
 | layout/ | the core's layout script, for Magic |
 | rtl/, tb/ | the sequencer, its testbench and cosimulation wrapper |
+| model/ | the floating-node model and its command bench |
+| flow/ | the sequencer's OpenROAD flow script, its configuration and constraints |
 | benches/ | ngspice decks, their stimulus generator, measurement script and plot scripts |
 | signoff/ | the sign-off configurations of the column and the drawn core, the locked limits copies and the pending list |
 | doc/ | datasheet, design review table, design notes and failures, plots |
