@@ -33,8 +33,10 @@ $(RTL_BUILD)/pavic_seq_syn.v: rtl/pavic_seq.sv logic.mk
 	    write_verilog -noattr -noexpr $@"
 
 # Compile the cosimulation wrapper on the kit's functional cell models
+# Each flop's output moves 1 ps after its clock, so the registers behind a clock gate, whose clock is one
+# gate later, sample their inputs from before the edge as they do in silicon (the flow times that hold).
 $(RTL_BUILD)/pavic_seq_cosim.vvp: tb/pavic_seq_cosim.sv $(RTL_BUILD)/pavic_seq_syn.v
-	iverilog -g2012 -s pavic_seq_cosim -DFUNCTIONAL -DUNIT_DELAY= -o $@ $^ \
+	iverilog -g2012 -s pavic_seq_cosim -DFUNCTIONAL -DUNIT_DELAY=#0.001 -o $@ $^ \
 	    $(SEQ_CELLS)/primitives.v $(SEQ_CELLS)/sky130_fd_sc_hd.v
 
 # Convert the netlist to a SPICE subcircuit of the kit's cells, for the power bench

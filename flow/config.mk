@@ -12,11 +12,13 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
+# The trial loop leaves ctl and cmp a few picoseconds, so repair aims past zero
+export SETUP_SLACK_MARGIN = 0.05
 
 # Register cells
-# Set-type flops are left out, because dfstp_1 takes 1.2 ns from clock to output at ss against 0.8 ns
-# for dfrtp_1. Synthesis then builds the registers that reset to 1 from reset flops and inverters.
-export DONT_USE_CELLS = sky130_fd_sc_hd__dfstp_* sky130_fd_sc_hd__dfsbp_* sky130_fd_sc_hd__dfbb*
+# Only ctl resets to 1. Its set flops (dfstp) are slower from clock to output than reset flops (dfrtp), but
+# they need no inverter before D and have a shorter setup time, which shortens the trial loop through cmp.
+export DONT_USE_CELLS = sky130_fd_sc_hd__dfsbp_* sky130_fd_sc_hd__dfbb*
 
 # Ports
 # The column's own kit buffers follow every output, so the flow adds none, which saves about 0.2 ns.
@@ -25,3 +27,7 @@ export DONT_BUFFER_PORTS = 1
 # Floorplan
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
+
+# Clock network
+# The clock port drives the free-running registers and the two clock gates of the RTL, and no tree is built.
+export PRE_CTS_TCL = $(PAVIC_FLOW)/pavic_seq_cts.tcl

@@ -19,11 +19,13 @@ set_input_delay -clock clk -max $half $host_inputs
 
 # Comparator decision
 # cmp changes once the strobed latch decides, 0.67 ns after a falling edge at the earliest (wake bench at ff).
-# In a copy of the fast bench at ss with every output 1.5 ns late, it changed up to 2.46 ns after a falling
-# edge, because a late plate leaves the latch a smaller input at the strobe.
+# Its latest change follows ctl, because a late trial plate leaves the latch a smaller input at the strobe.
+# In a copy of the fast bench at ss with ctl 1.25 ns late, the decisions of the trials came up to 2.14 ns
+# after a falling edge. With rst high the latch can decide later, but no register then loads from cmp.
+set ctl_max 1.25
 set_input_transition 0.1 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.6 [get_ports cmp]
-set_input_delay -clock clk -clock_fall -max 2.5 [get_ports cmp]
+set_input_delay -clock clk -clock_fall -max 2.14 [get_ports cmp]
 
 # Asynchronous reset
 # The header's flops release pd_hold 0.31 ns (ff) to 0.65 ns (ss) after a falling edge in the wake bench,
@@ -58,3 +60,10 @@ set_output_delay -clock clk -max $row_max $row_outputs
 set_output_delay -clock clk -min 0.0 -add_delay $row_outputs
 set_output_delay -clock clk -clock_fall -max $row_max -add_delay $row_outputs
 set_output_delay -clock clk -clock_fall -min 0.0 -add_delay $row_outputs
+
+# ctl closes the trial loop through cmp, so it is held to ctl_max after either edge.
+set ctl_outputs [get_ports {ctl[*]}]
+set_output_delay -clock clk -max [expr {$half - $ctl_max}] $ctl_outputs
+set_output_delay -clock clk -min 0.0 -add_delay $ctl_outputs
+set_output_delay -clock clk -clock_fall -max [expr {$half - $ctl_max}] -add_delay $ctl_outputs
+set_output_delay -clock clk -clock_fall -min 0.0 -add_delay $ctl_outputs

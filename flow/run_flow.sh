@@ -26,7 +26,7 @@ done
 # Copy the configuration into the run folder, because ORFS writes beside it
 rm -rf "$work/config" "$work/logs" "$work/objects" "$work/reports" "$work/results"
 mkdir -p "$work/config"
-cp flow/config.mk flow/pavic_seq.sdc "$work/config/"
+cp flow/config.mk flow/pavic_seq.sdc flow/pavic_seq_cts.tcl "$work/config/"
 
 # Run the stock flow through routing and the final report
 echo "flow: ORFS on rtl/pavic_seq.sv, platform sky130hd, $cores core(s), log in $work/flow.log"
@@ -43,7 +43,7 @@ echo "flow: ORFS finished after $(( $(date +%s) - start )) s"
 
 # Run the power workload on the routed netlist
 echo "flow: power workload on the routed netlist, kit's functional cell models"
-iverilog -g2012 -s pavic_seq_power_tb -DFUNCTIONAL -DUNIT_DELAY= -o "$work/power.vvp" \
+iverilog -g2012 -s pavic_seq_power_tb -DFUNCTIONAL -DUNIT_DELAY=#0.001 -o "$work/power.vvp" \
     flow/pavic_seq_power_tb.sv "$results/6_final.v" "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v"
 vvp -n "$work/power.vvp" +vcd="$work/power.vcd" > "$work/power.log"
 grep -q "power workload: 8 conversions" "$work/power.log" || { echo "flow: the power workload did not finish" >&2; exit 1; }

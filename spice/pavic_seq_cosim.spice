@@ -11,7 +11,8 @@ abridge_in [ pd_hold clk start we waddr3 waddr2 waddr1 waddr0 wdata cmp ]
 + [ d_pd_hold d_clk d_start d_we d_waddr3 d_waddr2 d_waddr1 d_waddr0 d_wdata d_cmp ] seq_adc
 
 * Sequencer netlist in Icarus, the only clock-to-output delay
-.model seq_netlist d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pavic_seq_cosim.vvp"] delay=1n
+* The delay is the routed sequencer's latest output at ss_100C_1v60, rounded up to 0.1 ns.
+.model seq_netlist d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pavic_seq_cosim.vvp"] delay=1.5n
 acosim [ d_rail_ok d_pd_hold d_clk d_start d_we d_waddr3 d_waddr2 d_waddr1 d_waddr0 d_wdata d_cmp ]
 + [ d_rst d_row_en d_ofs d_ctl4 d_ctl3 d_ctl2 d_ctl1 d_ctl0 d_wsel15 d_wsel14 d_wsel13 d_wsel12
 + d_wsel11 d_wsel10 d_wsel9 d_wsel8 d_wsel7 d_wsel6 d_wsel5 d_wsel4 d_wsel3 d_wsel2 d_wsel1 d_wsel0

@@ -193,6 +193,16 @@ module pavic_seq_tb;
         check_outputs(clk ? "after rising edge" : "after falling edge");
     end
 
+    // Check that wsel moves only while clk is high, because the word lines follow it while clk is low
+    always @(wsel) if (clock_on && pd_hold === 1'b0) begin
+        checks++;
+        if (clk !== 1'b1) begin
+            failures++;
+            if (failures <= 20)
+                $display("FAIL wsel changed to %h while clk was low at %0.3f ns", wsel, $realtime);
+        end
+    end
+
     task automatic expect_true(input logic condition, input string what);
         checks++;
         if (condition !== 1'b1) begin

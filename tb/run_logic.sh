@@ -42,9 +42,10 @@ run_bench() {
     unknowns[$name]=$(sed -n 's/^unknown_outputs = //p' "$work/$name.log")
 }
 
-# Run on the RTL, then on the netlist with the kit's functional cell models
-run_bench rtl rtl/pavic_seq.sv
-run_bench netlist "$netlist" -DFUNCTIONAL -DUNIT_DELAY= "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v"
+# Run on the RTL, then on the netlist, both with the kit's functional cell models
+# The flops' 1 ps delay keeps the registers behind the clock gates from seeing values of the same edge.
+run_bench rtl rtl/pavic_seq.sv -DFUNCTIONAL -DUNIT_DELAY=#0.001 "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v"
+run_bench netlist "$netlist" -DFUNCTIONAL -DUNIT_DELAY=#0.001 "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v"
 
 # Report each run, then both together
 for name in rtl netlist; do
