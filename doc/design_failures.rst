@@ -196,8 +196,10 @@ Sequencer above its power allocation
 
 With the sequencer in transistors, the power bench at tt gave 142.7 µW for the sequencer against the 100 µW that the plan allots it (``signoff sim`` of the power bench at commit d498951).
 The clock reaches all 36 flops on every edge, and the sequencer draws 98 µW with the clock running and no conversion.
-Nothing was changed, because the total of 481.8 µW meets the specification's 600 µW.
-Gating the clock of the conversion registers while the sequencer is idle would lower it.
+Nothing was changed then, because the total of 481.8 µW meets the specification's 600 µW.
+The flow's own estimate at 160 MHz, 469.7 µW for the routed sequencer (flow bench at commit e5e9b6a), would have put the total near 810 µW.
+The write and result registers now sit behind two kit clock gates, the 16 wsel flops load only around a write, rst is the inverse of busy, and no clock tree is built (see Sequencer flow in the design notes).
+The flow's estimate fell to 175.1 µW (flow bench at commit 23195a9) and the power bench's share to 79.2 µW (power bench at tt, commit 23195a9).
 
 Slow set flops in the sequencer
 -------------------------------
@@ -206,6 +208,7 @@ In the first flow runs at 200 MHz, ctl and rst left the sequencer 1.8 to 1.96 ns
 Synthesis had mapped the registers that reset to 1 onto dfstp cells, whose output rises 1.2 ns after the clock at ss, against 0.8 ns for dfrtp.
 ORFS also buffered every port, which added about 0.2 ns.
 The flow now leaves out set-type flops and port buffers, and those outputs take 1.47 to 1.54 ns (flow bench at commit e5e9b6a).
+Later the set flops came back for ctl alone, because in the trial loop their longer clock-to-output is paid back by a shorter setup time and no inverter ahead of D (see Sequencer flow in the design notes).
 
 Falling-edge output constraints dropped
 ---------------------------------------
@@ -220,4 +223,19 @@ The column benches delay every sequencer output by 1.0 ns, the slow-corner figur
 The routed sequencer takes 1.39 to 1.54 ns at ss_100C_1v60 with the 5% derate, and 1.74 ns for row_en and ofs after the falling edge (flow bench at commit e5e9b6a).
 At ss and 200 MHz, copies of the fast bench read count 8 as 7 and 15 as 16 once the outputs are 1.55 ns late, and with them 1.5 ns late, cmp reaches the sequencer 0.04 ns before the edge that samples it.
 The fast bench passes only because its cosimulated sequencer samples cmp with no setup time.
-This is not fixed: the flow bench misses setup by 0.614 ns at 200 MHz, and a scratch flow run at 160 MHz meets it by 0.109 ns (both described under Sequencer flow in the design notes).
+The flow bench then missed setup by 0.614 ns at 200 MHz, and a scratch flow run at 160 MHz met it by 0.109 ns.
+With ctl leaving within 1.25 ns, cmp taken into ctl through one gate and no clock tree, the flow bench meets setup at 200 MHz with nothing to spare, and the d_cosim delay is now the routed sequencer's latest output, rounded up to 1.5 ns (see Sequencer flow in the design notes).
+
+Clock tree ahead of every register
+----------------------------------
+
+With its clock gates in the RTL, the sequencer went through the stock tree builder, which gave each of the four clock nets (clk, the registers' share of clk and the two gated clocks) a root and two leaf buffers and balanced them with delay buffers.
+Three to five buffers then stood ahead of every register, and ctl left 2.0 to 2.2 ns after its edge at ss_100C_1v60 in five scratch flow runs on 2026-12-20, one with the platform's settings and four with other buffer lists, cluster sizes and no delay buffers.
+No tree is built now, so the clock port drives the free-running registers and the clock gates directly, and ctl left within 1.04 ns in the next scratch run.
+
+Decoded word select too slow
+----------------------------
+
+The first low-power sequencer kept a 4-bit write address and a request flop behind a clock gate and decoded wsel after them.
+In scratch flow runs on 2026-12-20 the decode put wsel 2.6 to 3.4 ns after the rising edge at ss_100C_1v60, later than every other output and too late for the 1.5 ns that the column benches were shown to tolerate.
+wsel is now one-hot in 16 flops behind the write clock gate, which clocks them only at a write request and on the edge after, and it leaves within 1.42 ns.

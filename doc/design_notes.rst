@@ -331,13 +331,13 @@ The converter connects each pin by name in the port order of the PDK's cell libr
 Yosys writes row_en and ofs as one net, so the converter joins the two ports by a 1 Ω wire.
 ``spice/pavic_seq_cells.spice`` wraps the subcircuit with the ports of the cosimulation subcircuit.
 signoff drops any copy of a kit cell that a deck carries and supplies the cells from the PDK's library, so they run on the corner's device models.
-The run's netlist holds all 26 cell types of the sequencer.
+The run's netlist holds all 25 cell types of the sequencer, the two clock gates among them.
 
 The cells' VPWR and VPB are on the gated rail through the 0 V source vsequencer, and VGND and VNB on vss, so the bench reads the sequencer's current apart from the supplies.
 The sequencer sees the real clk, pd_hold and cmp, and its outputs drive the column's kit buffers directly.
 Its flops start from an operating point with pd high and the gated rail at 0.10 V.
 pd_hold holds their resets while the rail rises after pd falls at 3 ns, and pd_hold falls at 11 ns.
-In a scratch 30 ns run of the bench on 2026-12-20, every register output that it saved (rst, row_en, ctl0, ctl4, wsel0, wsel5, code0, code3, done, busy, trial4 and plates) was at its reset value by 6 ns.
+In a scratch 30 ns run of the bench on 2026-12-20, with the sequencer of commit d498951, every register output that it saved (rst, row_en, ctl0, ctl4, wsel0, wsel5, code0, code3, done, busy, trial4 and plates) was at its reset value by 6 ns.
 
 The stimulus writes 16 seeded random weights and runs nine conversions of seeded random activations, one every eight clocks at 160 MHz (20 MS/s).
 Power is averaged from the first conversion's E0 to the ninth's, over eight conversions, and the bench prints power.active_uw (both rails), power.sequencer_uw (vdd times the sequencer's current), power.energy_pj (energy per conversion) and power.vddg_min_v (the lowest gated rail in that window).
@@ -345,51 +345,59 @@ After the window every weight is written to 1 and counts 16 and 15 are converted
 The codes of all 11 conversions are checked (project row power_codes), so a miswired netlist fails the bench.
 A scratch copy of the wrapper with code0 and code1 swapped gave two wrong codes (count 5 read as 6 and count 2 as 1) in a ``signoff sim`` run at tt on 2026-12-20.
 
-The table compares the bench with a scratch copy that runs the same stimulus with the cosimulated sequencer.
-The transistor column is ``signoff sim signoff/pavic.toml power --corner tt`` on 2026-12-20 at commit d498951, with the core extracted and the other blocks as schematics.
+The table gives ``signoff sim signoff/pavic.toml power --corner tt`` on 2026-12-20 with the sequencer of commit 23195a9, whose registers sit mostly behind clock gates (see Sequencer flow), and with that of commit d498951, whose 36 flops saw every edge.
+Both runs have the core extracted and the other blocks as schematics.
+The last column is a scratch copy that ran the same stimulus with the cosimulated sequencer of commit d498951.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Sequencer in transistors
-     - Sequencer in d_cosim
+     - Transistors, commit 23195a9
+     - Transistors, commit d498951
+     - d_cosim, commit d498951
    * - Active power, both rails (µW)
+     - 420.5
      - 481.8
      - 340.0
    * - Sequencer's share (µW)
+     - 79.2
      - 142.7
      - not simulated
    * - Energy per conversion (pJ)
+     - 21.0
      - 24.1
      - 17.0
    * - Lowest gated rail in the window (V)
      - 1.7874
+     - 1.7874
      - 1.7891
    * - Start to done (ns)
+     - 43.74
      - 43.62
      - 44.44
    * - Wrong codes, 11 conversions
      - 0
      - 0
+     - 0
    * - CPU time (s)
+     - 427
      - 449 to 480
      - 101
 
-The total meets the specification's 600 µW with 118 µW to spare, but the sequencer takes 142.7 µW against the 100 µW that the plan allots it.
-With the clock running and no conversion (the last two periods of the run) the sequencer draws 98 µW, so about two thirds of its share is the clock of its 36 flops, which every edge reaches whether a conversion runs or not.
-Gating the clock of the conversion registers while the sequencer is idle is the way to lower it.
-The column alone draws 339.1 µW in the same run (the total less the sequencer's share).
+The total meets the specification's 600 µW with 179 µW to spare, and the sequencer's share is below the 100 µW that the plan allots it.
+The column alone draws 341.3 µW in the run of commit 23195a9 and 339.1 µW in that of commit d498951 (the total less the sequencer's share).
 The CI run of 2026-12-20 at 04:29 UTC (.ci/run on a clean clone of commit 0a4fd29) gave 337.4 µW with the cosimulated sequencer and a 100 ps step, and a scratch rerun of that deck gave 337.36 µW.
-The OpenROAD flow's own power figure for the sequencer comes from the flow bench and is not compared here yet.
+The flow bench's estimate for the routed sequencer at 160 MHz is 175.1 µW (see Sequencer flow), about twice the transistor figure, and with the column's 341.3 µW it would give 516 µW.
+The two differ in their netlists (the flow's is routed with its parasitics, the bench's has no wiring and no junction areas) and in their activity (the flow's workload decides at random after every falling edge).
 
-The transistor sequencer's clock-to-output is shorter than the 1.0 ns that d_cosim models, so done rises 0.82 ns earlier, and no code changed.
+The transistor sequencer's clock-to-output is shorter than the delay that d_cosim models, so done rises earlier than in the column benches, and no code changed.
 The power stimulus caps the step at 200 ps.
 Against 100 ps on the same stimulus the total moved by 0.6 µW, the sequencer's share by 0.3 µW and start to done by 0.001 ns, and the run took 16% less CPU time (449 s against 537 s).
 The run takes about three times as long as with d_cosim, and adds about 5 CPU-minutes to CI.
 
 The PDK's cell netlists give their MOSFETs no junction areas (ad, as, pd and ps), so the drains of the sequencer's cells, like those of the column's kit buffers, carry no junction capacitance.
-A scratch run whose sequencer cells were given W × 0.29 µm drains and sources with their perimeters, more than their shared diffusions really have, raised the sequencer's share to 167.2 µW and the total to 508.1 µW.
+A scratch run with the sequencer of commit d498951, whose cells were given W × 0.29 µm drains and sources with their perimeters, more than their shared diffusions really have, raised the sequencer's share to 167.2 µW and the total to 508.1 µW.
 That is the upper end of the missing junction load, and the total still meets its limit.
 
 Sequencer flow
@@ -397,15 +405,58 @@ Sequencer flow
 
 ``flow/run_flow.sh`` takes ``rtl/pavic_seq.sv`` through the kit's stock OpenROAD-flow-scripts flow for sky130hd, from synthesis through detailed routing to the final report, and then prints the figures of the flow bench.
 Run it with ``signoff sim signoff/pavic.toml flow`` or ``make flow``.
-It writes into the bench's run folder, or into ``build/flow`` when you run it by hand, and gives ORFS a copy of ``flow/config.mk`` and ``flow/pavic_seq.sdc`` there, so nothing is written beside the sources or under the flow's installation.
+It writes into the bench's run folder, or into ``build/flow`` when you run it by hand, and gives ORFS a copy of ``flow/config.mk``, ``flow/pavic_seq.sdc`` and ``flow/pavic_seq_cts.tcl`` there, so nothing is written beside the sources or under the flow's installation.
 The flow runs on one core (``FLOW_CORES`` sets another count).
 After the flow, ``flow/figures.tcl`` times the routed design in one OpenROAD session and ``flow/flow_figures.py`` picks the worst figures from its log (tested in ``tests/test_flow_figures.py``).
-The run of the flow bench at commit e5e9b6a took 146 CPU-s and 144 s of wall time on one core, and two earlier runs of the same configuration took 139 and 148 CPU-s.
+The run of the flow bench at commit 23195a9 took 140 CPU-s and 138 s of wall time on one core.
+
+The sequencer keeps most of its registers off the clock.
+Only the conversion state and the falling-edge plate register see every edge, and two kit clock gates (sky130_fd_sc_hd__dlclkp) clock the other registers only when they load.
+The gates' enables are latched while clk is low, so a gated register loads at the rising edge after its enable is set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Registers
+     - Bits
+     - Clock
+     - Loads
+   * - busy, trial, ctl
+     - 11
+     - clk, rising edge
+     - every edge
+   * - plates
+     - 1
+     - clk, falling edge
+     - every edge
+   * - write, wsel, wbit
+     - 18
+     - write_clk (dlclkp_4)
+     - at a write request while idle, and at the edge after it, which clears wsel
+   * - code, done
+     - 6
+     - result_clk (dlclkp_2)
+     - at the start (cleared) and at the last trial
+   * - rst
+     - none
+     - none
+     - the inverse of busy
+   * - row_en, ofs
+     - none
+     - none
+     - busy AND plates
+
+cmp passes one kit a21oi gate on its way to each ctl register, and the gate's other inputs settle early, from the registers.
+The testbench and the cosimulation run the netlist with a 1 ps delay in every kit flop (``UNIT_DELAY``), so the registers behind a clock gate, whose clock is one gate later, load the values from before the edge as they do in silicon.
+Without it, Icarus would order the two by the events of one time step alone.
 
 Timing is checked at sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95 (``CORNERS = slow fast``) with a 5% derate on every cell and net, early and late, and a 5 ns clock, the 200 MHz of the fast bench.
-The configuration departs from the platform's defaults in two places.
-Set-type flops are not used, because dfstp_1 takes 1.2 ns from clock to output at ss against 0.8 ns for dfrtp_1, so the registers that reset to 1 (rst and ctl) are reset flops with an inverter on each side.
-The flow adds no port buffers (``DONT_BUFFER_PORTS``), because a kit buffer of the column follows every output, and this saves about 0.2 ns on each output.
+The configuration departs from the platform's defaults in four places.
+
+- No clock tree is built. ``flow/pavic_seq_cts.tcl`` replaces the tree builder for this run, so the clock port drives the 12 free-running registers and the two clock gates, and each gate drives its own registers. The stock builder put three to five buffers ahead of every register and delayed ctl by about 1.0 ns (see the design failures). The clock port then carries 14 clock pins and their wiring, 46 fF in the routed design, which the column's clock must drive, and the constraints give clk a 0.05 ns edge at the port.
+- Set-type flops are used for ctl alone, the only register that resets to 1. dfstp_1 leaves about 0.3 ns later than dfrtp_1 at ss, but its setup time is half as long (0.14 against 0.28 ns in the flow runs) and it needs no inverter before D or after Q. In scratch flow runs the trial loop below took 1.60 ns of the sequencer with dfstp_1 and 1.65 ns with dfrtp_1, its two inverters and a multiplexer in place of the a21oi gate.
+- The flow adds no port buffers (``DONT_BUFFER_PORTS``), because a kit buffer of the column follows every output, and this saves about 0.2 ns on each output.
+- Setup repair aims at 0.05 ns of slack (``SETUP_SLACK_MARGIN``), because the trial loop leaves only picoseconds and repair otherwise stops at zero.
 
 The constraints follow the column, and the table names the run behind each figure.
 The scratch runs are ``signoff sim`` runs of copies of the column benches on 2026-12-20, with the core extracted, in which only the saved nodes and the sequencer's output delays were changed (the delay of the d_cosim instance, or one digital delay per output group). They are not kept in the project.
@@ -423,22 +474,70 @@ The scratch runs are ``signoff sim`` runs of copies of the column benches on 202
      - The column benches change them 0.5 ns after a rising edge, and the logic testbench at the falling edge.
    * - cmp
      - falling edge
-     - 0.6 to 2.5
-     - 0.67 ns at the earliest (wake bench copy at ff), and up to 2.46 ns during the trials in the fast bench copy at ss with the outputs 1.5 ns late.
+     - 0.6 to 2.14
+     - 0.67 ns at the earliest (wake bench copy at ff), and up to 2.133 ns during the trials in the fast bench copy at ss with ctl 1.25 ns late (table below).
    * - pd_hold
      - falling edge
      - 0.3 to 0.7
      - The header's flops release it 0.31 ns (ff) and 0.65 ns (ss) after a falling edge (wake bench copies). Its release is checked for recovery and removal. Its rise, while pd is high and the outputs are isolated, is not timed.
-   * - every output
+   * - ctl
      - either edge
-     - within 1.5
-     - Fast bench copies at ss: no wrong code with every output 1.5 ns late, two wrong codes (count 8 read as 7, 15 as 16) with 1.55, 1.6 and 2.0 ns.
+     - within 1.25
+     - The trial loop below.
    * - row_en, ofs
      - either edge
      - within 2.0
      - Fast bench copy at ss: no wrong code with these 2.0 ns late and the other outputs 1.5 ns late.
+   * - every other output
+     - either edge
+     - within 1.5
+     - Fast bench copies at ss: no wrong code with every output 1.5 ns late, two wrong codes (count 8 read as 7, 15 as 16) with 1.55, 1.6 and 2.0 ns.
 
-The figures below are from ``signoff sim signoff/pavic.toml flow`` on 2026-12-20 at commit e5e9b6a, and the runs at commit a008be9 gave the same.
+The trial loop sets the timing.
+A trial's ctl bits leave the sequencer after a rising edge and move their plates and fg, the latch is strobed about 0.8 ns after the next falling edge, and its decision must reach the ctl registers before the following rising edge.
+The later the plates move, the smaller the latch's input at the strobe, and the later cmp changes.
+The fast bench copies at ss gave these latest changes of cmp during the trials, counted from the falling edge (only the decisions that changed cmp can be seen).
+In the rows marked "others 1.5" every other output was 1.5 ns late, and in those marked "as routed" rst and code were as late as ctl, row_en and ofs 1.35 ns and wsel and wbit 1.45 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ctl delay (ns)
+     - Other outputs
+     - Latest cmp change (ns)
+   * - 0.8
+     - as ctl
+     - 1.710
+   * - 1.0
+     - others 1.5
+     - 1.916
+   * - 1.1
+     - others 1.5
+     - 2.005
+   * - 1.15
+     - others 1.5
+     - 2.041
+   * - 1.2
+     - as routed
+     - 2.094
+   * - 1.25
+     - as routed
+     - 2.133
+   * - 1.3
+     - others 1.5
+     - 2.199
+   * - 1.5
+     - as ctl
+     - 2.46
+
+Across the rows, cmp comes back about 3.4 ns after ctl leaves, wherever ctl leaves.
+The sequencer then has 1.6 ns in each period for ctl to leave and for cmp to pass its gate and meet the setup time of the ctl registers.
+The constraints take the row at 1.25 ns with cmp at 2.14 ns.
+In the flow bench, ctl leaves within 1.242 ns against its 1.25 ns, and cmp takes 0.20 ns through its gate and meets the 0.14 ns setup time with 0.02 ns to spare, so the loop closes with about 0.03 ns at ss_100C_1v60.
+That is all the margin there is, so a later ctl, a slower gate or a slower column opens the loop again.
+The fast bench alone cannot show the loop, because its cosimulated sequencer samples cmp through a 1 ps bridge with no setup time.
+
+The figures below are from ``signoff sim signoff/pavic.toml flow`` on 2026-12-20 at commit 23195a9.
 The clock-to-output is counted from the clock edge at the clk pin to the output pin, at the slow corner.
 
 .. list-table::
@@ -449,48 +548,40 @@ The clock-to-output is counted from the clock edge at the clk pin to the output 
    * - Routing DRC violations, antenna violations
      - 0, 0
    * - Worst setup slack, slow and fast corner (ns)
-     - −0.614, −0.134
+     - 0.0079, 0.2223
    * - Worst hold slack, slow and fast corner (ns)
-     - 0.176, 0.303
-   * - Clock-to-output of wsel, wbit, code and done (ns)
-     - 1.39 to 1.45
-   * - Clock-to-output of rst and ctl (ns)
-     - 1.47 to 1.54
-   * - Clock-to-output of row_en and ofs, after the falling edge (ns)
-     - 1.74
+     - 0.1411, 0.1817
+   * - Clock-to-output of ctl (ns)
+     - 1.184 to 1.242
+   * - Clock-to-output of rst, row_en and ofs (ns)
+     - 0.975, 1.150, 1.150
+   * - Clock-to-output of code and done (ns)
+     - 1.223 to 1.234
+   * - Clock-to-output of wsel and wbit (ns)
+     - 1.385 to 1.417
    * - Power at 160 MHz, tt_025C_1v80 (µW)
-     - 469.7
+     - 175.1
    * - Cells, area, die
-     - 144 cells, 1708 µm², 67.0 × 67.0 µm
+     - 114 cells, 1503 µm², 64.9 × 64.9 µm
 
-The column benches model the sequencer's clock-to-output as one 1.0 ns delay.
-The routed sequencer is slower by 0.4 to 0.5 ns on every output at the slow corner, and by 0.74 ns on row_en and ofs, which pass through an AND gate after the falling-edge flop.
-The clock tree alone takes 0.53 ns (two levels of clkbuf_8), and a reset flop about 0.8 ns.
-The bench prints the latest of them as flow.clock_to_output_ns.
-
-The setup miss is in the trial loop, not in the sequencer alone.
-A trial bit leaves the sequencer after a rising edge, moves its plate and fg, and is strobed about 0.8 ns after the next falling edge, and the latch's decision must then reach the sequencer's registers before the next rising edge.
-At ss and 200 MHz the plates must move within 1.5 ns of the rising edge for a right code, and the decision then arrives 2.46 ns after the falling edge, 0.04 ns ahead of the edge that samples it, where the sequencer needs about 0.6 ns from cmp to its registers.
-The miss at the fast corner has the same cause, because the constraints give cmp one arrival time for both corners.
-The fast bench does not show this, because its cosimulated sequencer samples cmp through a 1 ps bridge with no setup time and sets its outputs 1.0 ns after the edge.
-At 160 MHz the loop closes.
-A copy of the convert bench at ss with every output 2.0 ns late gave no wrong code, with cmp at most 2.35 ns after the falling edge during the trials, and a scratch flow run with a 6.25 ns clock, outputs within 2.0 ns and cmp at 2.4 ns met setup by 0.109 ns and hold by 0.174 ns, with no routing or antenna violation.
+The column benches model the sequencer's clock-to-output as the one delay of the d_cosim instance, which is the latest output of this run (wbit, 1.417 ns) rounded up to 1.5 ns.
+The convert and fast benches at ss gave no wrong code with it, and start to done took 45.03 and 36.28 ns (``signoff sim`` at commit 23195a9).
 
 The flow's slow Liberty is the hot one (100 C).
-On the same routed design, sky130_fd_sc_hd__ss_n40C_1v60 gives a setup slack of −0.894 ns at 200 MHz and −0.174 ns in the 160 MHz scratch run, because the kit's flops are slower cold at 1.60 V.
-The kit has no slow Liberty at the specification's 0 C, which lies between the two.
+On the same routed design, sky130_fd_sc_hd__ss_n40C_1v60 gives a setup slack of −0.198 ns, because the kit's flops are slower cold at 1.60 V and ctl then leaves 1.45 ns after its edge (a scratch OpenROAD session on the flow bench's results, not kept).
+The kit has no slow Liberty at the specification's 0 C, which lies between the two, and the column's figures in the tables above are at 0 C.
 
 The power comes from OpenSTA's ``report_power`` at the typical Liberty (the flow's own libraries are slow and fast, so the typical one is read beside them), with the clock set to 6.25 ns and the parasitics of the routed design.
-The activity is read from a VCD of ``flow/pavic_seq_power_tb.sv`` on the routed netlist with the kit's functional cell models and no delays, so glitches are not counted.
-That workload converts once every eight clocks at 160 MHz (20 MS/s), as the power bench does, with a random decision after every falling edge.
-The 36 flops take 262 µW, nearly all of it from their clock pins, the clock tree 150 µW and the gates 58 µW.
-This is above the 100 µW that the plan allocated to the sequencer.
+The activity is read from a VCD of ``flow/pavic_seq_power_tb.sv`` on the routed netlist with the kit's functional cell models, so glitches are not counted.
+That workload converts once every eight clocks at 160 MHz (20 MS/s), as the power bench does, with a random decision after every falling edge and no writes.
+The registers take 114.8 µW, the clock network (the clock gates and the clock nets) 13.0 µW and the other gates 47.3 µW, against 262, 150 and 58 µW for the sequencer of commit e5e9b6a, whose 36 flops all saw every edge through two levels of clkbuf_8.
 
-The logic bench (``tb/run_logic.sh``) runs the testbench on the RTL and on ``build/rtl/pavic_seq_syn.v`` with the kit's functional cell models, prints each run's result, and sums the failures and unknown output bits of both.
+The logic bench (``tb/run_logic.sh``) runs the testbench on the RTL and on ``build/rtl/pavic_seq_syn.v``, both with the kit's functional cell models, because the RTL places the kit's clock gates and a21oi gates itself, prints each run's result, and sums the failures and unknown output bits of both.
 It builds nothing, and it fails when the netlist is missing.
 Beside the earlier cases, the testbench holds start high from E0 until the rising edge after done, where the next conversion begins, and it models the header's pd_hold flops to give a write and then a start in the cycle in which pd falls.
 It checks that the requests at the edges before pd_hold falls are ignored, that the weights are unchanged, and that the first rising edge after pd_hold falls takes the request.
-Both runs gave 0 failures and 0 unknown outputs in ``signoff sim signoff/pavic.toml logic`` on 2026-12-20 at commits a008be9 and e5e9b6a, in 1.6 CPU-s.
+It also checks that wsel changes only while clk is high, because the word lines follow wsel while clk is low.
+Both runs gave 0 failures and 0 unknown outputs in ``signoff sim signoff/pavic.toml logic`` on 2026-12-20 at commit 23195a9, in 1.9 CPU-s.
 With ``tests/faults/sar_keeps_on_zero.patch`` applied to a scratch copy, the RTL run failed 1001 checks and the netlist run, synthesized again, 1001 too.
 
 Benches

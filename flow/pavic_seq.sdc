@@ -20,8 +20,9 @@ set_input_delay -clock clk -max $half $host_inputs
 # Comparator decision
 # cmp changes once the strobed latch decides, 0.67 ns after a falling edge at the earliest (wake bench at ff).
 # Its latest change follows ctl, because a late trial plate leaves the latch a smaller input at the strobe.
-# In a copy of the fast bench at ss with ctl 1.25 ns late, the decisions of the trials came up to 2.14 ns
-# after a falling edge. With rst high the latch can decide later, but no register then loads from cmp.
+# In a copy of the fast bench at ss with ctl 1.25 ns late, the decisions of the trials came up to 2.133 ns
+# after a falling edge, rounded up here. With rst high the latch can decide later, but no register then
+# loads from cmp.
 set ctl_max 1.25
 set_input_transition 0.1 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.6 [get_ports cmp]
