@@ -238,4 +238,4 @@ Decoded word select too slow
 
 The first low-power sequencer kept a 4-bit write address and a request flop behind a clock gate and decoded wsel after them.
 In scratch flow runs on 2026-12-20 the decode put wsel 2.6 to 3.4 ns after the rising edge at ss_100C_1v60, later than every other output and too late for the 1.5 ns that the column benches were shown to tolerate.
-wsel is now one-hot in 16 flops behind the write clock gate, which clocks them only at a write request and on the edge after, and it leaves within 1.42 ns.
+wsel is now one-hot in 16 flops behind the write clock gate, which clocks them only at a write request and on the edge after, and it leaves within 1.41 ns (flow bench at commit 23195a9).
