@@ -566,6 +566,7 @@ The clock-to-output is counted from the clock edge at the clk pin to the output 
 
 The column benches model the sequencer's clock-to-output as the one delay of the d_cosim instance, which is the latest output of this run (wbit, 1.417 ns) rounded up to 1.5 ns.
 The convert and fast benches at ss gave no wrong code with it, and start to done took 45.03 and 36.28 ns (``signoff sim`` at commit 23195a9).
+The convert bench at tt, ff, sf and fs, the pdwrite bench at tt and fs and the wake bench at ss gave no wrong code with it either (``signoff sim`` of the same decks on the same design, the convert runs under scratch configuration names so they could run side by side).
 
 The flow's slow Liberty is the hot one (100 C).
 On the same routed design, sky130_fd_sc_hd__ss_n40C_1v60 gives a setup slack of −0.198 ns, because the kit's flops are slower cold at 1.60 V and ctl then leaves 1.45 ns after its edge (a scratch OpenROAD session on the flow bench's results, not kept).
