@@ -10,7 +10,7 @@ The core (capacitor array, reset switch and comparator) is drawn, and every benc
 The wiring from the row and plate drivers to the edge of the core, the word lines and the bitlines are estimates, kept in the subcircuits ``pavic_wires_core`` and ``pavic_wires_array`` outside the leaves.
 
 The sequencer is synthesized to sky130_fd_sc_hd and runs in Icarus through d_cosim (``spice/pavic_seq_cosim.spice``).
-Its clock-to-output is modelled once, as the 1.0 ns delay of the d_cosim instance.
+Its clock-to-output is modelled once, as the 1.5 ns delay of the d_cosim instance, the latest output of the routed sequencer at the flow's slow corner (1.42 ns, flow bench at commit 23195a9) rounded up.
 Every adc_bridge has a 1 ps delay and every dac_bridge 50 ps ramps into a kit buffer on the gated rail.
 The wrapper scrambles the sequencer's registers at power-on and whenever the gated rail is down, and holds its outputs low while the rail is down.
 The power bench alone simulates the same netlist as kit cells in transistors (see Power).

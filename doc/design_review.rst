@@ -60,7 +60,7 @@ Figures from the CI run of 2026-12-19 at 22:39 UTC (.ci/run on a clean clone of 
      - The trial window has no room for the bridges
      - major
      - At ss, clock-to-output, the row_en buffer, the row AND and the inverter chain need more than half a period, and XSPICE's default 1 ns bridges add more.
-     - Row and offset plates move at F0, the strobe is delayed inside the core (0.81 ns at ss in a scratch block run, not kept), every bridge delay is given (1 ps, 50 ps ramps, one 1.0 ns clock-to-output), and row_en has a buf_8.
+     - Row and offset plates move at F0, the strobe is delayed inside the core (0.81 ns at ss in a scratch block run, not kept), every bridge delay is given (1 ps, 50 ps ramps, one clock-to-output, first 1.0 ns and 1.5 ns since the flow gave the routed sequencer's figure), and row_en has a buf_8.
      - convert at ss with counts 8, 15 and 16; fast at ss.
      - yes: latency 44.5 ns worst (ss), fast 35.8 ns at ss with 0 errors (extracted)
    * - R7
