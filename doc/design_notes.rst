@@ -571,6 +571,13 @@ The convert bench at tt, ff, sf and fs, the pdwrite bench at tt and fs and the w
 The flow's slow Liberty is the hot one (100 C).
 On the same routed design, sky130_fd_sc_hd__ss_n40C_1v60 gives a setup slack of −0.198 ns, because the kit's flops are slower cold at 1.60 V and ctl then leaves 1.45 ns after its edge (a scratch OpenROAD session on the flow bench's results, not kept).
 The kit has no slow Liberty at the specification's 0 C, which lies between the two, and the column's figures in the tables above are at 0 C.
+A scratch flow run at commit 8f0ba72 with a 6.25 ns clock (160 MHz) and ss_n40C_1v60 as its slow library, with the constraints unchanged, met every register check and missed only the 1.25 ns output limit of ctl, which left within 1.41 ns.
+That limit belongs to 200 MHz, because at 160 MHz the convert bench at ss gave no wrong code with every output 2.0 ns late, so the sequencer meets 160 MHz at both slow libraries and 200 MHz at the hot one alone.
+The datasheet therefore specifies clk up to 160 MHz.
+
+The constraints treat the clk port as the column's clock reference, as the benches do, where one 50 Ω source with 50 ps edges drives the column and the sequencer alike.
+A second scratch flow run at commit 8f0ba72 gave the clk port a sky130_fd_sc_hd__clkbuf_8 as its driver, which delays the sequencer's clock alone against that reference, and setup then missed by 0.154 ns at 200 MHz.
+The column and its sequencer must therefore take their clock from one point, so that a buffer ahead of it delays the launch of ctl, the strobe and the capture of cmp alike.
 
 The power comes from OpenSTA's ``report_power`` at the typical Liberty (the flow's own libraries are slow and fast, so the typical one is read beside them), with the clock set to 6.25 ns and the parasitics of the routed design.
 The activity is read from a VCD of ``flow/pavic_seq_power_tb.sv`` on the routed netlist with the kit's functional cell models, so glitches are not counted.
