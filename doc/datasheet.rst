@@ -72,7 +72,7 @@ You must observe the following rules. The benches and the sequencer's testbench 
    * - Rule
      - Reason
    * - clk must not exceed 160 MHz, with its duty cycle near 50%.
-     - Each trial gets half a period for its plate to settle and the other half for the comparator to decide. CLOCK_REASON
+     - Each trial gets half a period for its plate to settle and the other half for the comparator to decide and the sequencer to take the decision. At 200 MHz the sequencer meets its timing at the kit's hot slow library and misses by 0.2 ns at the cold one, so 200 MHz is not guaranteed over temperature.
    * - a[15:0] must be stable from the rising edge that samples start until done rises.
      - The activations drive the row plates directly and act on the floating node from the first falling edge until the last strobe.
    * - start must be low at the rising edge after done rises, unless the next conversion is to begin there. A start still high at that edge begins it, so done and code stay valid for one clock period only.
@@ -90,7 +90,7 @@ The clock may keep running in power-down, because the pd_hold flops see a clock 
 code and done are held low by isolation gates on vaon.
 
 When pd falls, the header charges the gated rail and its 38 pF of decap within about 4 ns.
-The column draws a peak of PEAK_WAKE from vdd while it does so.
+The column draws a peak of 44 mA from vdd while it does so at tt, 26 mA at ss and 56 mA at ff (wake bench in the CI run of 2026-12-20 at 09:23 UTC, extracted core).
 Size your vdd network for that peak.
 
 Curves
@@ -152,4 +152,132 @@ The plate pins bp0 to bp7, rst and vss are on the bottom edge, bp8 to bp15, cb0 
 Performance
 -----------
 
-PERFORMANCE
+The figures come from the CI run of 2026-12-20 at 09:23 UTC (.ci/run on a clean clone of commit 8f0ba72), with the core extracted and the other blocks as schematics, except the model's figures, which are marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Wrong codes, counts 0, 1, 7, 8, 9, 15, 16
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Start to done at 160 MHz (ns)
+     - 50
+     - 44.9
+     - 45.0
+     - 44.9
+     - 45.0
+     - 45.0
+   * - Wrong codes, start 10 ns after wake-up
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Peak vdd current at wake-up (mA)
+     - 
+     - 43.9
+     - 26.0
+     - 56.3
+     - 30.7
+     - 35.3
+   * - Power-down current, both rails (nA)
+     - 200
+     - 3.6
+     - 3.4
+     - 7.4
+     - 5.0
+     - 3.0
+   * - Stored node's distance from its rail in power-down (%)
+     - 10
+     - 0.000005
+     - 0.00001
+     - 0.000008
+     - 0.00003
+     - 0.000005
+   * - Comparator error after reset, worst of 30 mismatch samples (step)
+     - 0.3
+     - 0.090
+     - 0.238
+     - 0.105
+     - 0.137
+     - 0.098
+   * - Reset overshoot for a one-unit step (%)
+     - 10
+     - 0.37
+     - 0.47
+     - 0.36
+     - 0.46
+     - 1.10
+   * - Reset settling error (step)
+     - 0.05
+     - 0.0001
+     - 0.024
+     - 0.004
+     - 0.001
+     - 0.002
+   * - Floating-node step, transistors (mV)
+     - 
+     - 31.1
+     - 28.3
+     - 33.8
+     - 28.0
+     - 27.9
+   * - Model's step against the transistors' (%)
+     - 10
+     - 0.06
+     - 0.39
+     - 0.10
+     - 0.10
+     - 0.01
+   * - Code-error probability, model (ppm)
+     - 1000
+     - below 10
+     - below 10
+     - below 10
+     - below 10
+     - below 10
+
+The code-error probability is the model's, over 100,000 seeded random activation and weight pairs at each corner with MIM mismatch, reset kT/C, the comparator's error after reset and an estimate of its noise from .noise, and no pair gave a wrong code.
+The floating-node step is measured on the extracted core at a fixed trial with the reset open.
+
+At tt alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - Wrong codes, every count from 0 to 16 and a pattern read back
+     - 0
+     - 0
+   * - Active power of both rails at 20 M conversions per second (µW)
+     - 600
+     - 420.5
+   * - Of which the sequencer, in transistors (µW)
+     -
+     - 79.2
+   * - Energy per conversion (pJ)
+     -
+     - 21.0
+   * - Sequencer, flow estimate at 160 MHz from the routed netlist (µW)
+     -
+     - 175.1
+
+The power bench simulates the sequencer as its synthesized kit cells, whose netlists carry no wiring or junction capacitance, so its share is the lower of the two sequencer figures.
+With the flow's estimate in its place the column would draw about 516 µW.
+
+At ss with a 200 MHz clock, start to done took 36.3 ns with no wrong code, a stretch figure of the specification (the rule on clk above still applies).
+Every count from 0 to 16 converted without error at each of the five corners in the transfer plot's runs.

@@ -612,57 +612,67 @@ The power bench places the column and the sequencer's cells itself, because its 
      - 32 back-to-back writes, eight conversions with counts 0, 1, 7, 8, 9, 15, 16 and 0, start one period ahead of its edge, a changed just after each done
      - all five
      - 5
-     - up to 202
+     - up to 130
    * - transfer
      - every count from 0 to 16, then pattern 0x5A3C written and read back by 16 one-hot conversions
      - tt
      - 1
-     - 482
+     - 314
    * - wake
      - gated rail and fg at 0 V, pd falls 1.5 ns before a falling edge, start 10 ns later, count 15, peak vdd current printed
      - all five
      - 5
-     - up to 38
+     - up to 21
    * - powerdown
      - pd high, clk at 160 MHz, cells holding 0xC3A5, gated rail at 0 V, average from 100 to 200 ns
      - all five, and ff with vaon at 1.62 V
      - 6
-     - up to 168
+     - up to 116
    * - offset
      - core alone, test plate bisected in seven passes after a low and after a high decision
      - all five, 30 samples each
      - 150
-     - up to 50
+     - up to 27
    * - reset
      - core alone, reset from fg at 0 V and at Vg, from ±16.5-step residuals, and a one-unit step with the reset closed
      - all five, and tt, ss, ff in the core's configuration
      - 8
-     - up to 38
+     - up to 22
    * - power
      - nine conversions of seeded random patterns, one every eight clocks (20 MS/s), then counts 16 and 15, with the sequencer in transistors
      - tt
      - 1
-     - 480 (see Power)
+     - 420
    * - fast
      - the convert stimulus at 200 MHz
      - ss
      - 1
-     - 147
+     - 83
    * - pdwrite
      - row 3 written last, pd raised 1 ns after the next rising edge for 40 ns, then read back
      - tt, fs
      - 2
-     - up to 77
+     - up to 50
+   * - model
+     - block runs of one unit and of the comparator's input stage, and two transients of the core at trial 8 (see Model)
+     - all five
+     - 5
+     - up to 6
    * - logic
-     - the sequencer's self-checking testbench in Icarus
+     - the sequencer's self-checking testbench in Icarus, on the RTL and on the synthesized netlist
      - none
      - 1
      - about 1
+   * - flow
+     - the sequencer through the stock OpenROAD flow, then its timing, antenna check and power (see Sequencer flow)
+     - none (its own slow and fast libraries)
+     - 1
+     - 107
 
-The times are from the CI run of 2026-12-20 at 04:29 UTC (.ci/run on a clean clone of commit 0a4fd29), with eight runs sharing eight cores, taken from each run's deck and log in the build tree.
-The power bench's time is from its own run at commit d498951 with one other simulation beside it.
-The whole of .ci/run took 21.2 minutes and 146 CPU-minutes, including the planted faults (the wake fault at five corners took 2.8 CPU-minutes) and the drawn core's checks.
-The offset bench takes 89 of those CPU-minutes and the transfer bench is the longest single run.
+The times are from the CI run of 2026-12-20 at 09:23 UTC (.ci/run on a clean clone of commit 8f0ba72), with eight runs sharing eight cores, taken from the files that each run wrote in the build tree (from its first to its last).
+The whole of .ci/run took 18.8 minutes and 99 CPU-minutes, including the planted faults (50 s for the three of the column's configuration) and the drawn core's checks.
+The offset bench takes 56 of those CPU-minutes and the power bench is the longest single run.
+The earlier CI run of 2026-12-20 at 04:29 UTC (commit 0a4fd29) took 146 CPU-minutes for fewer benches, with the offset bench at 89 CPU-minutes, so the host's speed varies between runs by about a third.
 
 The column benches run with KLU, a 100 ps step cap and XSPICE's trtol restored to 7 (``[spice]`` in ``signoff/pavic.toml``).
 The power-down bench keeps a 20 ps cap, because its 100 ns average of a few nA read 18.5 nA at ff with 100 ps against 7.4 nA with 20 ps.

@@ -29,7 +29,8 @@ Every analog block uses the kit's 1.8 V devices and its MIM capacitor, and the c
 
 ## Results
 
-The figures below come from the CI run of 2026-12-20 at 04:29 UTC (.ci/run on a clean clone of commit 0a4fd29).
+Both sign-off configurations end in `SIGNOFF PASS`, and `signoff/pending` is empty.
+The figures below come from the CI run of 2026-12-20 at 09:23 UTC (.ci/run on a clean clone of commit 8f0ba72).
 The core (capacitor array, reset switch and comparator) is simulated from its drawn layout, extracted with Magic (capacitance only), and the bitcells, drivers and header from their schematics with estimated wire loads.
 Where a row gives one figure, it is the worst over the corners named.
 The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), sf (1.62 V, 85 C) and fs (1.62 V, 0 C).
@@ -38,27 +39,30 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), sf (1.62 
 |---|---|---|---|---|
 | wrong codes, counts 0, 1, 7, 8, 9, 15, 16 | 0 | 0 | all five | extracted |
 | every count 0 to 16 and a read-back | 0 errors | 0 | tt | extracted |
-| start to done, 160 MHz | 50 ns | 44.5 ns | all five, worst ss | extracted |
+| start to done, 160 MHz | 50 ns | 45.0 ns | all five, worst ss | extracted |
 | wrong codes 10 ns after wake-up | 0 | 0 | all five | extracted |
 | power-down current | 200 nA | 7.4 nA | all five, worst ff | extracted, powered down |
 | stored node's distance from its rail in power-down | 10% | 0.00003% | all five | extracted, powered down |
 | comparator error after reset | 0.3 step | 0.238 step | all five, 30 mismatch samples each, worst ss | extracted, alone |
 | reset overshoot, one-unit step | 10% | 1.1% | all five, worst fs | extracted, alone |
 | reset settling error | 0.05 step | 0.024 step | all five, worst ss | extracted, alone |
-| reset settling error, core configuration | 0.05 step | 0.025 step | tt, ss, ff, worst ss | extracted, alone |
-| active power at 20 MS/s | 600 uW | 481.8 uW, 142.7 uW of it in the sequencer's transistors (signoff sim at commit d498951) | tt | extracted |
-| wrong codes in the power bench, sequencer in transistors | 0 | 0 (signoff sim at commit d498951) | tt | extracted |
-| logic testbench failures and unknown outputs | 0 | 0 and 0 | none | none |
+| reset settling error, core configuration | 0.05 step | 0.024 step | tt, ss, ff, worst ss | extracted, alone |
+| active power at 20 MS/s, column and sequencer in transistors | 600 uW | 420.5 uW, 79.2 uW of it in the sequencer | tt | extracted |
+| model's floating-node step against the transistors' | 10% | 0.39% | all five, worst ss | extracted, against the model |
+| logic testbench failures and unknown outputs, RTL and netlist | 0 | 0 and 0 | none | none |
+| sequencer flow: routing and antenna violations | 0 | 0 | its own slow and fast libraries | routed |
+| sequencer flow: setup and hold slack at 200 MHz, 5% derate | 0 ns | 0.008 ns and 0.141 ns | its own slow and fast libraries | routed |
+| wrong codes in the power bench | 0 | 0 | tt | extracted |
 | power-down right after a write, read back | 0 | 0 | tt, fs | extracted |
 | power-down current, vaon 1.62 V and vdd 1.98 V | 200 nA | 8.5 nA | ff | extracted, powered down |
-| stretch: start to done at 200 MHz | 40 ns | 35.8 ns, no wrong code | ss | extracted |
-| model step against the transistors' step | 10% | 0.39% (signoff sim at commit 4fdc6d4) | all five, worst ss | extracted, against the model |
-| stretch: code-error probability | 1000 ppm | no error in 100,000 random pairs, so below 10 ppm (signoff sim at commit 4fdc6d4) | all five | model |
-| flow | | not built yet | | |
+| stretch: code-error probability | 1000 ppm | no error in 100,000 random pairs at any corner, so below 10 ppm | all five | model |
+| stretch: start to done at 200 MHz | 40 ns | 36.3 ns, no wrong code | ss | extracted |
 
 The drawn core signs off in its own configuration: no DRC error in KLayout's deck or in Magic's full rules, an LVS match of 99 devices and 29 ports, and the reset settling row on the extracted core alone.
-All three planted faults were caught: the offset plate fed from the wrong phase (wake bench), the SAR keep rule inverted (logic testbench), and a unit of cb3 wired to cb2 in the layout script (LVS).
-What is not met or not built yet is listed in `signoff/pending`, with its reason.
+All four planted faults were caught: the offset plate fed from the wrong phase (wake bench), one row unit drawn larger than the others (model bench), the SAR keep rule inverted (logic testbench), and a unit of cb3 wired to cb2 in the layout script (LVS).
+The flow's own power estimate for the routed sequencer is 175.1 µW at 160 MHz, more than twice the 79.2 µW of the power bench, whose kit cell netlists carry no wiring or junction capacitance (see the design notes, Power).
+With the flow's figure in place of the bench's, the column and sequencer would draw about 516 µW.
+At 200 MHz the sequencer meets its timing at the kit's hot slow library only, so the datasheet specifies clk up to 160 MHz.
 
 ## Use
 
