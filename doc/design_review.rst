@@ -6,7 +6,7 @@ The first review worked concrete cases through the plan by reading and arithmeti
 A second reading of the plan and the specification found four more cases (S1 to S4), and a review of the first build found three (C1 to C3).
 This table keeps each finding with its failing case, its severity, the fix, the test or run that covers it, and whether that run passes now.
 
-Unless a row says otherwise, "passes" refers to the CI run of 2026-12-20 at 04:29 UTC (.ci/run on a clean clone of commit 0a4fd29), at the corners given.
+Unless a row says otherwise, "passes" refers to the CI run of 2026-12-20 at 09:23 UTC (.ci/run on a clean clone of commit 8f0ba72), at the corners given.
 Its analog figures are simulated with the core extracted from its layout and the other blocks as schematics with wire-load estimates, so they are marked "extracted".
 Figures from the CI run of 2026-12-19 at 22:39 UTC (.ci/run on a clean clone of commit 0923751) are on the schematic netlists alone, and are marked "schematic".
 
@@ -55,14 +55,14 @@ Figures from the CI run of 2026-12-19 at 22:39 UTC (.ci/run on a clean clone of 
      - The overdrive of inv1 falls to about 0.06 V at ss, so x1 leaves the rail too slowly on a small input.
      - inv1 is four unit inverters sized at ss, and the unit capacitor is 1.5 µm. Scratch block runs (not kept) give gm of 0.40 mS and C_TOT of 367 fF at ss, the Miller term included.
      - convert at ss, fast at ss, power at tt.
-     - yes: convert 0 errors at ss, fast 0 errors at ss, active power 337.4 µW at tt (extracted), after the inv1 units were widened to 1.1/3.3 µm for the drawn core's wiring
+     - yes: convert 0 errors at ss, fast 0 errors at ss, active power 420.5 µW at tt with the sequencer in transistors (extracted), after the inv1 units were widened to 1.1/3.3 µm for the drawn core's wiring
    * - R6
      - The trial window has no room for the bridges
      - major
      - At ss, clock-to-output, the row_en buffer, the row AND and the inverter chain need more than half a period, and XSPICE's default 1 ns bridges add more.
      - Row and offset plates move at F0, the strobe is delayed inside the core (0.81 ns at ss in a scratch block run, not kept), every bridge delay is given (1 ps, 50 ps ramps, one clock-to-output, first 1.0 ns and 1.5 ns since the flow gave the routed sequencer's figure), and row_en has a buf_8.
      - convert at ss with counts 8, 15 and 16; fast at ss.
-     - yes: latency 44.5 ns worst (ss), fast 35.8 ns at ss with 0 errors (extracted)
+     - yes: latency 45.0 ns worst (ss), fast 36.3 ns at ss with 0 errors (extracted), with the clock-to-output at the routed sequencer's 1.5 ns
    * - R7
      - Power-down leakage of the bitcells and header exceeds its allocation
      - major
@@ -76,7 +76,7 @@ Figures from the CI run of 2026-12-19 at 22:39 UTC (.ci/run on a clean clone of 
      - Near the trip point fg also sees (1 + A1)·Cgd1, which lowers the step by 8 to 11%.
      - C_TOT includes the Miller term, and the model is to take C_TOT from a block run. Scratch block runs (not kept) put the Miller term at 3.8% of C_TOT at tt and 4.8% at ss, above the plan's 3%, because it can't be lowered further while the reset time constant stays under 1 ns at ss.
      - model bench (every corner).
-     - yes: the model's step is within 0.39% of the extracted core's at worst (ss, signoff sim at commit 4fdc6d4), with the Miller term at 9.2% of C_TOT at tt once the drawn fg-to-x1 wiring is counted
+     - yes: the model's step is within 0.39% of the extracted core's at worst (ss), with the Miller term at 9.2% of C_TOT at tt once the drawn fg-to-x1 wiring is counted
    * - R9
      - The power-down bench would average before the gated rail settles
      - major
@@ -90,14 +90,14 @@ Figures from the CI run of 2026-12-19 at 22:39 UTC (.ci/run on a clean clone of 
      - A node touched only by capacitors makes the operating point singular, and ngspice falls back to a transient start that leaves latches metastable.
      - A 0.42/0.15 µm NMOS driven by rst pulls the middle node to vss during reset.
      - reset (every corner) and the logs of every deck.
-     - yes: reset passes at every corner. No deck log shows a failed operating point, and three (convert and pdwrite at fs, reset at sf) needed dynamic gmin stepping, which completed
+     - yes: reset passes at every corner. No deck log shows a failed operating point. 17 runs needed gmin stepping, and in two (convert and fast at ss) dynamic stepping failed and true gmin stepping completed
    * - R11
      - The CI budget left out most benches and the planted faults
      - minor
      - The listed runs summed to 59 CPU-min, while every bench and fault at every corner comes to about 160.
      - Every bench is listed with its CPU time, and the faults are aimed at the short wake and logic benches.
-     - CPU times in doc/design_notes.rst, from the CI run of 2026-12-20 at 04:29 UTC (.ci/run on a clean clone of commit 0a4fd29).
-     - yes: 21.2 min wall and 146 CPU-min for the whole of .ci/run on 8 cores
+     - CPU times in doc/design_notes.rst, from the CI run of 2026-12-20 at 09:23 UTC (.ci/run on a clean clone of commit 8f0ba72).
+     - yes: 18.8 min wall and 99 CPU-min for the whole of .ci/run on 8 cores
    * - S1
      - A running clock breaks the power-down limit through the pd_hold flops
      - major
@@ -123,16 +123,16 @@ Figures from the CI run of 2026-12-19 at 22:39 UTC (.ci/run on a clean clone of 
      - The active-power row leaves out the sequencer
      - major
      - The sequencer runs in d_cosim and draws nothing from the simulated rails, so its share of the 600 µW is never counted.
-     - The power bench runs the synthesized netlist as kit cells in transistors in place of d_cosim, on the gated rail through an ammeter, and checks its codes (project row power_codes).
+     - The power bench runs the synthesized netlist as kit cells in transistors in place of d_cosim, on the gated rail through an ammeter, and checks its codes (project row power_codes). Once the flow put the sequencer at 469.7 µW, its write and result registers were put behind kit clock gates and its clock tree was left out, which brought the flow's figure to 175.1 µW.
      - power at tt. A scratch copy with code0 and code1 swapped gave two wrong codes.
-     - yes: 481.8 µW at tt, of which the sequencer 142.7 µW, and 0 wrong codes over 11 conversions (``signoff sim`` of the power bench at tt, 2026-12-20, commit d498951, extracted)
+     - yes: 420.5 µW at tt, of which the sequencer 79.2 µW, and 0 wrong codes over 11 conversions (extracted). The flow's estimate for the routed sequencer is 175.1 µW, which would make about 516 µW
    * - C1
      - The transfer bench overran the run limit on a slower host
      - critical
      - A clean-clone .ci/run of commit 20f643a on another host of this kind, with three unrelated runs beside it, ended in SIGNOFF FAIL because the transfer bench had not finished within signoff's 30-minute run limit.
      - The column benches cap their step at 100 ps instead of 20 ps, use KLU, and put XSPICE's trtol back to 7. The core benches keep their 50 ps cap, the offset bench uses gear integration and seven bisection passes, and the power-down bench keeps its 20 ps cap because its nA average moved at 100 ps. Each change was checked against the figure it could move (see the design failures).
      - CI run times in doc/design_notes.rst.
-     - yes: transfer took 482 s at tt (extracted), the longest run of a .ci/run of 21.2 min
+     - yes: transfer took 314 s at tt and power, the longest run, 420 s (extracted), in a .ci/run of 18.8 min
    * - C2
      - The locked comparator-error row sampled mismatch at tt only
      - major
