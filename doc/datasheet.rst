@@ -125,8 +125,8 @@ The comparator's error after reset is the distance of its decision threshold fro
 Each corner draws 30 seeded mismatch samples of the whole core.
 An error below half a step can't change a code, and the specification's limit is 0.3 step.
 
-Power-down
-~~~~~~~~~~
+Power-down current and retention
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. image:: powerdown.png
 
