@@ -239,3 +239,10 @@ Decoded word select too slow
 The first low-power sequencer kept a 4-bit write address and a request flop behind a clock gate and decoded wsel after them.
 In scratch flow runs on 2026-12-20 the decode put wsel 2.6 to 3.4 ns after the rising edge at ss_100C_1v60, later than every other output and too late for the 1.5 ns that the column benches were shown to tolerate.
 wsel is now one-hot in 16 flops behind the write clock gate, which clocks them only at a write request and on the edge after, and it leaves within 1.41 ns (flow bench at commit 23195a9).
+
+200 MHz only at the hot slow library
+------------------------------------
+
+The sequencer of commit 23195a9 meets setup at 200 MHz by 0.008 ns at sky130_fd_sc_hd__ss_100C_1v60, the flow's slow library, but misses by 0.198 ns at ss_n40C_1v60, where its flops are slower, and the kit has no slow library at the specification's 0 C.
+A scratch flow run at 160 MHz with the cold library met every register check, and its only miss was the 200 MHz output limit of ctl, which the convert bench at ss shows is not needed at 160 MHz (see Sequencer flow in the design notes).
+The datasheet now specifies clk up to 160 MHz, which the specification requires, and gives the 200 MHz figures of the fast bench as stretch figures only.
