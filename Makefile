@@ -63,7 +63,7 @@ test: all check-stimuli unit signoff pending
 device-drive:
 	@for corner in tt sf fs; do signoff sim signoff/pavic.toml device_drive --corner $$corner --at temp=27 | head -1; done
 
-# Run every count at every corner for the datasheet's transfer plot, one corner at a time (about 40 CPU-min)
+# Run every count at every corner for the datasheet's transfer plot, one corner at a time (about 25 CPU-min)
 transfer-corners: all
 	@rm -rf $(BUILD)/transfer_corners && mkdir -p $(BUILD)/transfer_corners
 	@for corner in tt ss ff sf fs; do \

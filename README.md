@@ -94,7 +94,8 @@ make flow
 ```
 
 `.ci/run` installs what it needs and calls `make test`.
-`make transfer-corners` converts every count at every corner (about 40 CPU-minutes), and `make plots` redraws the datasheet's plots from a whole sign-off run and from that sweep. It needs matplotlib as well.
+`make transfer-corners` converts every count at every corner, one corner after another (about 25 CPU-minutes).
+`make plots RUN_LABEL="..." TRANSFER_LABEL="..."` redraws the datasheet's plots from a whole sign-off run in `build/signoff/pavic` and from that sweep, with each label naming its run, and needs matplotlib as well.
 
 ## Layout of the project
 
