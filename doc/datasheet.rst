@@ -280,4 +280,4 @@ The power bench simulates the sequencer as its synthesized kit cells, whose netl
 With the flow's estimate in its place the column would draw about 516 µW.
 
 At ss with a 200 MHz clock, start to done took 36.3 ns with no wrong code, a stretch figure of the specification (the rule on clk above still applies).
-Every count from 0 to 16 converted without error at each of the five corners in the transfer plot's runs.
+Every count from 0 to 16 converted without error at each of the five corners in the transfer plot's runs (``make transfer-corners`` at commit 1e9f4cb).

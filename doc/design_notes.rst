@@ -674,6 +674,9 @@ The whole of .ci/run took 18.8 minutes and 99 CPU-minutes, including the planted
 The offset bench takes 56 of those CPU-minutes and the power bench is the longest single run.
 The earlier CI run of 2026-12-20 at 04:29 UTC (commit 0a4fd29) took 146 CPU-minutes for fewer benches, with the offset bench at 89 CPU-minutes, so the host's speed varies between runs by about a third.
 
+``make transfer-corners`` runs the transfer bench at every corner, one after another, for the datasheet's transfer plot.
+At commit 1e9f4cb on 2026-12-20 it gave no wrong code in the 33 conversions of any corner, with start to done at most 44.93 (tt), 45.03 (ss), 44.92 (ff), 44.96 (sf) and 44.99 ns (fs), and took about 5 minutes a corner.
+
 The column benches run with KLU, a 100 ps step cap and XSPICE's trtol restored to 7 (``[spice]`` in ``signoff/pavic.toml``).
 The power-down bench keeps a 20 ps cap, because its 100 ns average of a few nA read 18.5 nA at ff with 100 ps against 7.4 nA with 20 ps.
 The core benches keep trapezoidal integration at 50 ps in the reset bench, and the offset bench uses gear at 50 ps with seven bisection passes.
