@@ -72,7 +72,7 @@ You must observe the following rules. The benches and the sequencer's testbench 
    * - Rule
      - Reason
    * - clk must not exceed 160 MHz, with its duty cycle near 50%.
-     - Each trial gets half a period for its plate to settle and the other half for the comparator to decide and the sequencer to take the decision. At 200 MHz the sequencer meets its timing at the kit's hot slow library and misses by 0.2 ns at the cold one, so 200 MHz is not guaranteed over temperature.
+     - Each trial gets half a period for its plate to settle and the other half for the comparator to decide and the sequencer to take the decision. At 200 MHz the sequencer meets its timing at the kit's hot slow library and misses by 0.2 ns at the cold one (flow bench at commit 23195a9, and a scratch OpenROAD session on its results), so 200 MHz is not guaranteed over temperature.
    * - a[15:0] must be stable from the rising edge that samples start until done rises.
      - The activations drive the row plates directly and act on the floating node from the first falling edge until the last strobe.
    * - start must be low at the rising edge after done rises, unless the next conversion is to begin there. A start still high at that edge begins it, so done and code stay valid for one clock period only.
@@ -89,7 +89,7 @@ While pd is high the header disconnects the gated rail, and the weights are held
 The clock may keep running in power-down, because the pd_hold flops see a clock gated by pd.
 code and done are held low by isolation gates on vaon.
 
-When pd falls, the header charges the gated rail and its 38 pF of decap within about 4 ns.
+When pd falls, the header charges the gated rail and its 38 pF of decap within about 4 ns (4.0 ns at ss in a scratch block run of 2026-12-19, schematic, not kept).
 The column draws a peak of 44 mA from vdd while it does so at tt, 26 mA at ss and 56 mA at ff (wake bench in the CI run of 2026-12-20 at 09:23 UTC, extracted core).
 Size your vdd network for that peak.
 
@@ -106,7 +106,7 @@ Transfer
 .. image:: transfer.png
 
 Every count from 0 to 16 gives its own code at every corner.
-Each corner ran the transfer bench, which converts every count with all weights 1 and then reads a written pattern back by one-hot conversions, with no wrong code in its 33 conversions.
+Each corner ran the transfer bench (``make transfer-corners`` at commit 1e9f4cb), which converts every count with all weights 1 and then reads a written pattern back by one-hot conversions, with no wrong code in its 33 conversions.
 
 Conversion
 ~~~~~~~~~~
@@ -145,7 +145,7 @@ Core layout
 
 .. image:: core_layout.png
 
-The capacitor array, reset switch and comparator are drawn as one cell of 80.8 × 44.5 µm (3597 µm²).
+The capacitor array, reset switch and comparator are drawn as one cell of 80.8 × 44.5 µm (3597 µm² by ``signoff run signoff/pavic_core.toml`` in the CI run of 2026-12-20 at 09:23 UTC).
 The 49 units of the array sit in a 7 × 7 common-centroid grid inside a ring of 32 dummy units tied to vss, and the comparator sits to its right, with fg crossing on met4.
 The plate pins bp0 to bp7, rst and vss are on the bottom edge, bp8 to bp15, cb0 and ob on the top edge, and cb1 to cb4 on the left edge.
 

@@ -329,7 +329,7 @@ The power bench (``benches/power.sp``) runs the sequencer as its synthesized net
 ``make rtl`` converts ``build/rtl/pavic_seq_syn.v``, the netlist that the other benches cosimulate, into the subcircuit ``build/rtl/pavic_seq_syn.spice`` with ``benches/verilog_to_spice.py``.
 The converter connects each pin by name in the port order of the PDK's cell library (``sky130_fd_sc_hd.spice``), and stops on a cell or pin it can't place.
 Yosys writes row_en and ofs as one net, so the converter joins the two ports by a 1 Ω wire.
-``spice/pavic_seq_cells.spice`` wraps the subcircuit with the ports of the cosimulation subcircuit.
+``spice/pavic_seq_cells.spice`` wraps it as the subcircuit pavic_sequencer, the name and ports of the cosimulation view in ``spice/pavic_seq_cosim.spice``, so the power bench shares the harness ``benches/column_top.spice`` with the other column benches and differs from them only in the view it includes.
 signoff drops any copy of a kit cell that a deck carries and supplies the cells from the PDK's library, so they run on the corner's device models.
 The run's netlist holds all 25 cell types of the sequencer, the two clock gates among them.
 
@@ -596,8 +596,8 @@ Benches
 -------
 
 Every bench except logic and model is a plain ngspice deck run by ``signoff``.
-The column benches include the column, the sequencer's cosimulation subcircuit, the common harness ``benches/column_top.spice`` and a stimulus file that ``benches/stimulus.py`` writes into ``tests/cases/``.
-The power bench places the column and the sequencer's cells itself, because its sequencer is in transistors.
+The column benches include the column, one view of the sequencer (its cosimulation, or its kit cells in the power bench), the common harness ``benches/column_top.spice`` and a stimulus file that ``benches/stimulus.py`` writes into ``tests/cases/``.
+The harness feeds the sequencer from the gated rail through the 0 V source vsequencer, which the power bench reads.
 ``benches/measure.py`` reads the waveforms each deck writes and prints the figures.
 
 .. list-table::

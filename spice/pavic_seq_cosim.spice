@@ -1,6 +1,6 @@
 * PAVIC sequencer cosimulation
 
-.subckt pavic_seq_cosim vddg vss clk pd_hold start we waddr0 waddr1 waddr2 waddr3 wdata cmp rst
+.subckt pavic_sequencer vddg vss clk pd_hold start we waddr0 waddr1 waddr2 waddr3 wdata cmp rst
 + row_en ofs ctl0 ctl1 ctl2 ctl3 ctl4 wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 wsel8 wsel9
 + wsel10 wsel11 wsel12 wsel13 wsel14 wsel15 wbit code0 code1 code2 code3 code4 done
 
@@ -28,4 +28,4 @@ abridge_out [ d_rst d_row_en d_ofs d_ctl4 d_ctl3 d_ctl2 d_ctl1 d_ctl0 d_wsel15 d
 + wsel4 wsel3 wsel2 wsel1 wsel0 wbit code4 code3 code2 code1
 + code0 done ] seq_dac
 
-.ends pavic_seq_cosim
+.ends pavic_sequencer
