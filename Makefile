@@ -26,15 +26,17 @@ $(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xs
 	HOME=$(SCRATCH_HOME) xschem -n -q -x --rcfile xschem/xschemrc -o $(NETLIST) $<
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
 
-layout: $(LAYOUT)/pavic_core.gds
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-# Draw the core in Magic, from a clean folder because Magic reloads any .mag it finds there
-$(LAYOUT)/pavic_core.gds: layout/pavic_core.tcl
-	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
-	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) $(abspath $@) > pavic_core.log 2>&1 \
-	    || { tail -20 $(LAYOUT)/pavic_core.log; exit 1; }
-	@test -s $@ || { echo "no layout written"; exit 1; }
-	@tail -1 $(LAYOUT)/pavic_core.log
+layout: $(DRAWN:%=$(LAYOUT)/%.gds)
+
+# Draw one block in Magic, in a clean folder of its own because Magic reloads any .mag it finds there
+$(LAYOUT)/%.gds: layout/%.tcl
+	@rm -rf $(LAYOUT)/$* && mkdir -p $(LAYOUT)/$*
+	cd $(LAYOUT)/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) $(abspath $@) > $*.log 2>&1 \
+	    || { tail -20 $(LAYOUT)/$*/$*.log; exit 1; }
+	@test -s $@ || { echo "no layout written for $*"; exit 1; }
+	@tail -1 $(LAYOUT)/$*/$*.log
 
 # Rewrite the committed bench stimuli
 stimuli:
