@@ -192,6 +192,33 @@ def powerdown_figures(table, expected, vaon):
             "decap_current_na": abs(DECAP_PF * 1e-12 * drift / (t_to - t_from)) * 1e9}
 
 
+def idle_figures(table, expected, vdd, vaon):
+    """Awake idle current with the reset closed, and the energy that a wake-up from power-down costs."""
+    time = column(table, "time")
+    t_from, t_to = (t * 1e-9 for t in expected["window_ns"])
+    release = expected["marks_ns"]["pd_release"] * 1e-9
+    if not time[0] <= release < t_from:
+        raise MeasureError("pd must fall before the idle window")
+
+    # Check the rail, the reset and done across the window before averaging
+    for name, low, high in (("v(vddg)", 0.99 * vdd, 1.01 * vdd), ("v(xcolumn.rst)", 0.9 * vdd, 1.1 * vdd),
+                            ("v(done)", -0.1 * vaon, 0.1 * vaon)):
+        values = column(table, name)
+        inside = [v for t, v in zip(time, values) if t_from <= t <= t_to]
+        if not inside or min(inside) < low or max(inside) > high:
+            raise MeasureError(f"{name} leaves {low:.3g} to {high:.3g} V in the idle window")
+
+    i_vdd = -average(time, column(table, "i(vvdd)"), t_from, t_to)
+    i_vaon = -average(time, column(table, "i(vvaon)"), t_from, t_to)
+    idle_uw = (vdd * i_vdd + vaon * i_vaon) * 1e6
+    if idle_uw <= 0:
+        raise MeasureError(f"idle power {idle_uw:.4g} uW is not positive")
+    wake_uw = supply_power_uw(table, vdd, vaon, release, t_from)
+    wake_pj = (wake_uw - idle_uw) * (t_from - release) * 1e6
+    return {"vdd_ua": i_vdd * 1e6, "vaon_ua": i_vaon * 1e6, "power_uw": idle_uw,
+            "wake_energy_pj": wake_pj, "break_even_ns": wake_pj / idle_uw * 1e3}
+
+
 def peak_supply_ma(table, window_ns, source="i(vvdd)"):
     """Largest current drawn from a supply within a window; a drawn current is negative in ngspice."""
     if not window_ns:
@@ -221,7 +248,8 @@ def environment_volts(name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["convert", "fast", "transfer", "power", "powerdown", "wake", "pdwrite"])
+    parser.add_argument("bench", choices=["convert", "fast", "transfer", "power", "powerdown", "wake", "pdwrite",
+                                          "idle"])
     parser.add_argument("--table", help="wrdata file (default: BENCH.dat in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     try:
@@ -235,6 +263,8 @@ def main(argv=None):
             figures |= printed_code_figures(table, expected, vdd)
         elif args.bench == "powerdown":
             figures = powerdown_figures(table, expected, environment_volts("SIGNOFF_VAON"))
+        elif args.bench == "idle":
+            figures = idle_figures(table, expected, vdd, environment_volts("SIGNOFF_VAON"))
         else:
             figures = printed_code_figures(table, expected, vdd)
             if args.bench == "transfer":

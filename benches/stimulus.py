@@ -32,6 +32,7 @@ class Timeline:
         self.notes = []
         self.initial = []
         self.window_ns = None
+        self.marks = {}
 
     def edge(self, k):
         return FIRST_EDGE_NS + k * self.period
@@ -115,6 +116,8 @@ class Timeline:
         expected = {"generator": "benches/stimulus.py", "bench": self.name, "period_ns": self.period,
                     "stop_ns": stop_ns, "weights": weights, "conversions": self.conversions,
                     "window_ns": self.window_ns, "notes": self.notes}
+        if self.marks:
+            expected["marks_ns"] = self.marks
         (CASES / f"stimulus_{self.name}.json").write_text(json.dumps(expected, indent=1) + "\n")
 
 
@@ -219,6 +222,23 @@ def wake_bench():
     line.write_deck(line.edge(line.next_edge) + 5, weights)
 
 
+def idle_bench():
+    # Wake from a long power-down as the wake bench does, then stay idle with the reset closed
+    period = 6.25
+    release = FIRST_EDGE_NS + 2 * period + period / 2 - period - 1.5
+    line = Timeline("idle", period, pd_release_ns=release)
+    weights = [0 if row == 5 else 1 for row in range(ROWS)]
+    stored_weights(line, weights)
+    line.initial.append(".ic v(vddg)=0 v(fg)=0")
+    settled = release + 8 * period
+    line.window_ns = (settled, settled + 16 * period)
+    line.marks = {"pd_release": release}
+    line.notes.append(f"pd falls at {release} ns from a long power-down, and no conversion follows")
+    line.notes.append("wake-up energy counted from pd falling to the idle window, less the idle power over that time")
+    line.notes.append("idle current averaged over 16 clock periods from 8 periods after pd falls")
+    line.write_deck(settled + 16 * period + 1.0, weights)
+
+
 def pdwrite_bench():
     # Enter power-down at the earliest time after the last write, then wake and read it back
     period = 6.25
@@ -273,6 +293,8 @@ def main():
     power_bench()
     print("stimulus: wake")
     wake_bench()
+    print("stimulus: idle")
+    idle_bench()
     print("stimulus: pdwrite")
     pdwrite_bench()
     print("stimulus: powerdown")
