@@ -7,7 +7,7 @@ export PDK_ROOT PDK
 
 BUILD := build
 NETLIST := $(BUILD)/netlist
-LEAVES := pavic_bitcell pavic_rowdrv pavic_platedrv pavic_header pavic_core
+LEAVES := pavic_rows pavic_platedrv pavic_header pavic_core
 LAYOUT := $(BUILD)/layout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 SCRATCH_HOME := $(abspath $(BUILD)/xschem_home)

@@ -10,6 +10,7 @@ from pathlib import Path
 
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 CODE_BITS = 5
+SLICES = 8
 READ_DELAY_NS = 1.0
 # Gated-rail decap of the header schematic (120 units of 0.315 pF), for the decap current estimate
 DECAP_PF = 37.8
@@ -174,6 +175,12 @@ def power_figures(table, expected, vdd, vaon):
             "conversion_rate_msps": rate / 1e6}
 
 
+def cell_nodes(row):
+    """Stored node and complement of one weight, as named in the extracted row bank."""
+    bank, slice_ = divmod(row, SLICES)
+    return f"v(xcolumn.xrows{bank}.xslice{slice_}_q)", f"v(xcolumn.xrows{bank}.xslice{slice_}_qb)"
+
+
 def powerdown_figures(table, expected, vaon):
     """Supply current in power-down and the worst stored node's distance from its rail."""
     time = column(table, "time")
@@ -181,7 +188,7 @@ def powerdown_figures(table, expected, vaon):
     supply = [-(i_vdd + i_vaon) for i_vdd, i_vaon in zip(column(table, "i(vvdd)"), column(table, "i(vvaon)"))]
     distances = []
     for row, bit in enumerate(expected["weights"]):
-        high, low = (f"v(xcolumn.q{row})", f"v(xcolumn.xcell{row}.qb)")[::1 if bit else -1]
+        high, low = cell_nodes(row)[::1 if bit else -1]
         distances.append((vaon - value_at(time, column(table, high), t_to)) / vaon)
         distances.append(value_at(time, column(table, low), t_to) / vaon)
     vddg = column(table, "v(vddg)")

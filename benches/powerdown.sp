@@ -7,8 +7,8 @@
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vvdd) i(vvaon) v(vddg) v(xcolumn.q0) v(xcolumn.xcell0.qb) v(xcolumn.q1) v(xcolumn.xcell1.qb) v(xcolumn.q2) v(xcolumn.xcell2.qb) v(xcolumn.q3) v(xcolumn.xcell3.qb) v(xcolumn.q4) v(xcolumn.xcell4.qb) v(xcolumn.q5) v(xcolumn.xcell5.qb) v(xcolumn.q6) v(xcolumn.xcell6.qb) v(xcolumn.q7) v(xcolumn.xcell7.qb) v(xcolumn.q8) v(xcolumn.xcell8.qb) v(xcolumn.q9) v(xcolumn.xcell9.qb) v(xcolumn.q10) v(xcolumn.xcell10.qb) v(xcolumn.q11) v(xcolumn.xcell11.qb) v(xcolumn.q12) v(xcolumn.xcell12.qb) v(xcolumn.q13) v(xcolumn.xcell13.qb) v(xcolumn.q14) v(xcolumn.xcell14.qb) v(xcolumn.q15) v(xcolumn.xcell15.qb)
+save i(vvdd) i(vvaon) v(vddg) v(xcolumn.xrows0.xslice0_q) v(xcolumn.xrows0.xslice0_qb) v(xcolumn.xrows0.xslice1_q) v(xcolumn.xrows0.xslice1_qb) v(xcolumn.xrows0.xslice2_q) v(xcolumn.xrows0.xslice2_qb) v(xcolumn.xrows0.xslice3_q) v(xcolumn.xrows0.xslice3_qb) v(xcolumn.xrows0.xslice4_q) v(xcolumn.xrows0.xslice4_qb) v(xcolumn.xrows0.xslice5_q) v(xcolumn.xrows0.xslice5_qb) v(xcolumn.xrows0.xslice6_q) v(xcolumn.xrows0.xslice6_qb) v(xcolumn.xrows0.xslice7_q) v(xcolumn.xrows0.xslice7_qb) v(xcolumn.xrows1.xslice0_q) v(xcolumn.xrows1.xslice0_qb) v(xcolumn.xrows1.xslice1_q) v(xcolumn.xrows1.xslice1_qb) v(xcolumn.xrows1.xslice2_q) v(xcolumn.xrows1.xslice2_qb) v(xcolumn.xrows1.xslice3_q) v(xcolumn.xrows1.xslice3_qb) v(xcolumn.xrows1.xslice4_q) v(xcolumn.xrows1.xslice4_qb) v(xcolumn.xrows1.xslice5_q) v(xcolumn.xrows1.xslice5_qb) v(xcolumn.xrows1.xslice6_q) v(xcolumn.xrows1.xslice6_qb) v(xcolumn.xrows1.xslice7_q) v(xcolumn.xrows1.xslice7_qb)
 run
-wrdata powerdown.dat i(vvdd) i(vvaon) v(vddg) v(xcolumn.q0) v(xcolumn.xcell0.qb) v(xcolumn.q1) v(xcolumn.xcell1.qb) v(xcolumn.q2) v(xcolumn.xcell2.qb) v(xcolumn.q3) v(xcolumn.xcell3.qb) v(xcolumn.q4) v(xcolumn.xcell4.qb) v(xcolumn.q5) v(xcolumn.xcell5.qb) v(xcolumn.q6) v(xcolumn.xcell6.qb) v(xcolumn.q7) v(xcolumn.xcell7.qb) v(xcolumn.q8) v(xcolumn.xcell8.qb) v(xcolumn.q9) v(xcolumn.xcell9.qb) v(xcolumn.q10) v(xcolumn.xcell10.qb) v(xcolumn.q11) v(xcolumn.xcell11.qb) v(xcolumn.q12) v(xcolumn.xcell12.qb) v(xcolumn.q13) v(xcolumn.xcell13.qb) v(xcolumn.q14) v(xcolumn.xcell14.qb) v(xcolumn.q15) v(xcolumn.xcell15.qb)
+wrdata powerdown.dat i(vvdd) i(vvaon) v(vddg) v(xcolumn.xrows0.xslice0_q) v(xcolumn.xrows0.xslice0_qb) v(xcolumn.xrows0.xslice1_q) v(xcolumn.xrows0.xslice1_qb) v(xcolumn.xrows0.xslice2_q) v(xcolumn.xrows0.xslice2_qb) v(xcolumn.xrows0.xslice3_q) v(xcolumn.xrows0.xslice3_qb) v(xcolumn.xrows0.xslice4_q) v(xcolumn.xrows0.xslice4_qb) v(xcolumn.xrows0.xslice5_q) v(xcolumn.xrows0.xslice5_qb) v(xcolumn.xrows0.xslice6_q) v(xcolumn.xrows0.xslice6_qb) v(xcolumn.xrows0.xslice7_q) v(xcolumn.xrows0.xslice7_qb) v(xcolumn.xrows1.xslice0_q) v(xcolumn.xrows1.xslice0_qb) v(xcolumn.xrows1.xslice1_q) v(xcolumn.xrows1.xslice1_qb) v(xcolumn.xrows1.xslice2_q) v(xcolumn.xrows1.xslice2_qb) v(xcolumn.xrows1.xslice3_q) v(xcolumn.xrows1.xslice3_qb) v(xcolumn.xrows1.xslice4_q) v(xcolumn.xrows1.xslice4_qb) v(xcolumn.xrows1.xslice5_q) v(xcolumn.xrows1.xslice5_qb) v(xcolumn.xrows1.xslice6_q) v(xcolumn.xrows1.xslice6_qb) v(xcolumn.xrows1.xslice7_q) v(xcolumn.xrows1.xslice7_qb)
 .endc
 .end

@@ -15,7 +15,7 @@ FIRST_EDGE_NS = 20.0
 SEQUENCER_INPUTS = ["pd", "start", "we", "waddr0", "waddr1", "waddr2", "waddr3", "wdata"]
 SOURCE_OHMS = {"pd": 200, "start": 200, "we": 200, "waddr": 200, "wdata": 200, "a": 200}
 CLOCK_SOURCE_OHMS = 50
-COMPLEMENT = "qb"
+SLICES = 8
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 
 
@@ -197,10 +197,17 @@ def power_bench():
     line.write_deck(line.edge(line.next_edge) + 5, weights, step_ps=200)
 
 
+def cell_nodes(row):
+    """Stored node and complement of one weight, as named in the extracted row bank."""
+    bank, slice_ = divmod(row, SLICES)
+    return f"xcolumn.xrows{bank}.xslice{slice_}_q", f"xcolumn.xrows{bank}.xslice{slice_}_qb"
+
+
 def stored_weights(line, weights):
     # Start the bitcells holding their weights, as after a long power-down
     for row, bit in enumerate(weights):
-        line.initial.append(f".ic v(xcolumn.q{row})={{vaon*{bit}}} v(xcolumn.xcell{row}.{COMPLEMENT})={{vaon*{1 - bit}}}")
+        q, qb = cell_nodes(row)
+        line.initial.append(f".ic v({q})={{vaon*{bit}}} v({qb})={{vaon*{1 - bit}}}")
 
 
 def wake_bench():

@@ -174,11 +174,19 @@ def test_average_of_a_ramp():
     assert measure.average(time, values, 0.5, 1.5) == pytest.approx(1.0)
 
 
+def test_cell_nodes_name_both_banks():
+    print("measure: rows 0, 7, 8 and 15 in the extracted banks")
+    assert measure.cell_nodes(0) == ("v(xcolumn.xrows0.xslice0_q)", "v(xcolumn.xrows0.xslice0_qb)")
+    assert measure.cell_nodes(7) == ("v(xcolumn.xrows0.xslice7_q)", "v(xcolumn.xrows0.xslice7_qb)")
+    assert measure.cell_nodes(8) == ("v(xcolumn.xrows1.xslice0_q)", "v(xcolumn.xrows1.xslice0_qb)")
+    assert measure.cell_nodes(15) == ("v(xcolumn.xrows1.xslice7_q)", "v(xcolumn.xrows1.xslice7_qb)")
+
+
 def test_powerdown_known_answer(tmp_path):
     names = ["i(vvdd)", "i(vvaon)", "v(vddg)"]
     weights = [1, 0] + [1] * 14
     for row in range(16):
-        names += [f"v(xcolumn.q{row})", f"v(xcolumn.xcell{row}.qb)"]
+        names += list(measure.cell_nodes(row))
     rows = []
     for i in range(301):
         t = i * 1e-9
