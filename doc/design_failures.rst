@@ -246,3 +246,11 @@ wsel is now one-hot in 16 flops behind the write clock gate, which clocks them o
 The sequencer of commit 23195a9 meets setup at 200 MHz by 0.008 ns at sky130_fd_sc_hd__ss_100C_1v60, the flow's slow library, but misses by 0.198 ns at ss_n40C_1v60, where its flops are slower, and the kit has no slow library at the specification's 0 C.
 A scratch flow run at 160 MHz with the cold library met every register check, and its only miss was the 200 MHz output limit of ctl, which the convert bench at ss shows is not needed at 160 MHz (see Sequencer flow in the design notes).
 The datasheet now specifies clk up to 160 MHz, which the specification requires, and gives the 200 MHz figures of the fast bench as stretch figures only.
+
+Facing gate pads in the row slice
+---------------------------------
+
+The first draft of the row slice stood the cell's pull-down and pull-up gate pads 0.41 µm apart, and the row driver's NMOS and PMOS pads 0.31 µm apart, to keep the slice low.
+Magic's full rules then found 64 poly, 64 poly-contact and 128 li spacing errors in the bank, because the generator draws each device's pad with its own poly, contact and npc, which do not merge with a facing pad (dev run of ``layout/pavic_rows.tcl`` on 2026-12-20).
+In the same run, the clk via's met3 landing stood 0.28 µm from the pd_hold bus, and tall contact landings on the word-line run made notches under 0.14 µm in met1.
+Facing pads now stand 0.64 µm apart, landings on horizontal met1 runs lie flat, and the slice is 14.25 µm tall, 0.55 µm more than the draft.

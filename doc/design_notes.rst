@@ -5,9 +5,9 @@ Column
 ------
 
 The column is the hand-written netlist ``spice/pavic_column.spice``.
-It places the five leaf blocks drawn in xschem, the kit buffers after the sequencer's bridges, the word-line gates (sky130_fd_sc_hd__nor2b_1, so a word line is wsel AND NOT clk), 16 word-line clamps and six isolation gates on vaon, and the two bitline drivers.
-The core (capacitor array, reset switch and comparator) is drawn, and every bench simulates its extracted netlist.
-The wiring from the row and plate drivers to the edge of the core, the word lines and the bitlines are estimates, kept in the subcircuits ``pavic_wires_core`` and ``pavic_wires_array`` outside the leaves.
+It places two banks of weight rows (rows 0 to 7 and 8 to 15), the header, the six plate drivers, the core, the kit buffers after the sequencer's bridges and six isolation gates on vaon.
+The row banks and the core (capacitor array, reset switch and comparator) are drawn, and every bench simulates their extracted netlists.
+The wiring from the row and plate drivers to the edge of the core is an estimate, kept in the subcircuit ``pavic_wires_core`` outside the leaves.
 
 The sequencer is synthesized to sky130_fd_sc_hd and runs in Icarus through d_cosim (``spice/pavic_seq_cosim.spice``).
 Its clock-to-output is modelled once, as the 1.5 ns delay of the d_cosim instance, the latest output of the routed sequencer at the flow's slow corner (1.42 ns, flow bench at commit 23195a9) rounded up.
@@ -139,6 +139,125 @@ ck reaches the precharge devices on a track that stops at the latch tail, and a 
 The drawn wiring slowed the comparator.
 x1 carries 9.6 fF of wiring and x2 4.6 fF in the same extraction, where the schematic had none, and the strobe chain's own wiring took its delay at ss from 0.85 ns to 1.64 ns (a scratch deck of the chain on the extracted netlist of commit edaff7c, not kept).
 The inv1 and inv2 units were widened from 0.9/2.7 µm to 1.1/3.3 µm and two strobe delay stages shortened from L = 0.5 µm to 0.15 µm to restore the margins (see the design failures).
+
+Weight rows
+-----------
+
+Each weight sits in a row slice (``xschem/pavic_row.sch``): the 6T cell on vaon, its row driver on vddg (bp = a AND q AND row_en), a word-line gate of its own transistors (wl = wsel AND NOT clk) and the clamp that holds wl low while pd_hold is high.
+A bank (``xschem/pavic_rows.sch``) holds eight slices and the bitline driver pair that serves them, and the column places two banks, one for rows 0 to 7 and one for rows 8 to 15.
+Both schematics are drawn with wires along the path from wsel and a to bp, and the bank's shared inputs and supplies are labels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port of the bank
+     - Function
+     - Pin
+   * - a0 to a7
+     - activations
+     - met2, outer edge
+   * - wsel0 to wsel7
+     - word selects, high for one period after a write request
+     - met2, outer edge
+   * - wbit
+     - write data
+     - met2, outer edge, after the last slice
+   * - clk, row_en, pd_hold
+     - shared by every slice
+     - met3, start of the bank
+   * - bp0 to bp7
+     - row plates
+     - met2, edge that faces the core
+   * - vaon, vddg, vss
+     - supplies
+     - met1, start of the bank
+
+The cell and the row driver keep their sizes, and two groups changed.
+The word-line gate replaces sky130_fd_sc_hd__nor2b_1 with standard-threshold devices, so its series PMOS pair is 0.7 µm where the kit gate has 1 µm high-threshold devices, and its NMOS keep the kit's 0.65 µm.
+Driving two access gates, the clamp and 3 fF, it raises wl 2% to 9% earlier than the kit gate at every corner (127 against 130 ps at tt, 209 against 226 ps at ss) and lowers it 5% to 7% earlier, in a block bench run with ``signoff sim`` on a scratch deck that is not kept, on 2026-12-20.
+The bitline drivers are inverters of 0.7/0.65 µm, the drive of the kit's single-strength cells, where the column had buf_2 and inv_2 for sixteen cells, because each bitline now carries the eight cells of one bank.
+
+``layout/pavic_rows.tcl`` draws the slice once as its own cell and steps it eight times at a 5.1 µm pitch, so the eight slices span 40.8 µm along the capacitor array.
+The bitline drivers follow the last slice.
+A strap column at the start of the bank joins the two vddg rails and the two vss rails on met2 and carries the shared pins.
+The bank is 45.8 × 14.25 µm (652.65 µm², ``make layout`` at commit 9380ede).
+From the outer edge to the edge that faces the core, a slice holds:
+
+1. the outer vddg rail and the word-line gate's PMOS, in the lower vddg n-well,
+2. the gate's NMOS and the clamp, hanging from the first vss rail,
+3. the cell's access devices and long pull-downs above that rail, with wl on met1 beneath them,
+4. the cell's high-threshold pull-ups in the vaon n-well, under the vaon rail,
+5. the second vss rail and the row driver's NMOS,
+6. the row driver's PMOS in the upper vddg n-well, under the inner vddg rail, with bp leaving on met2.
+
+The vaon n-well stands 4.4 µm from the lower vddg well and 2.45 µm from the upper one, with NMOS rows between them, against the kit's 1.27 µm for n-wells that are not merged (nwell.2a).
+The wells stay apart because vddg falls to 0 V in power-down while vaon holds the weights, and a merged well would feed the gated rail from vaon.
+Every rail carries a tap strip, n-taps on the vddg and vaon rails in their own wells and p-taps on both vss rails.
+In the netlist that ``signoff extract signoff/pavic_rows.toml pavic_rows`` wrote at commit 9380ede, each word line carries 2.65 fF of wiring (3 fF estimated before), each bitline 10.9 fF (20 fF estimated for sixteen cells), each row plate 1.2 fF inside the bank, clk 13.4 fF and row_en 9.3 fF.
+The column keeps its 4 fF estimate for each row plate's wire from the bank to the core.
+
+The testbench ``benches/rows.sp`` writes the pattern 0xA5 (row 0 first: 1 0 1 0 0 1 0 1) into the extracted bank on eight back-to-back clocks at 160 MHz, raises every a and then row_en, and reads the eight row plates two periods later.
+It then writes the complement back to back and reads again.
+Every cell starts from the complement of the first pattern by initial condition, so every write flips its cell.
+wsel and wbit change 0.5 ns after each rising edge, earlier than the 1.5 ns of the column's modelled sequencer, so the word line must fall at the edge before they move.
+Every input passes 1 kΩ and a kit buffer on vddg (buf_1 for wsel and buf_8 for row_en, as in the column), pd_hold is held low by a buffer on vaon, and each row plate is loaded by one 1.5 µm MIM unit and 4 fF.
+A bit is read right only within 10% of its rail, and a measure that fails counts as a wrong bit.
+The row rows_write_read holds ``rows.bit_errors`` to 0 at every corner.
+The planted fault activation_pins_swapped types the labels of a3 and a4 in each other's places, and LVS must find it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Run
+   * - rows.bit_errors
+     - 0 at tt, ss, ff, sf and fs
+     - ``signoff run signoff/pavic_rows.toml -j 2`` ending in SIGNOFF PASS, commit 9380ede, 2026-12-20
+   * - DRC (KLayout and Magic), LVS
+     - no error, 174 devices and 31 ports match
+     - the same run
+   * - activation_pins_swapped
+     - caught by LVS
+     - the same run
+
+With both banks extracted, the column met every row in single runs of ``signoff sim signoff/pavic.toml BENCH --corner C -j 1`` at commit 9380ede on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Result
+   * - convert
+     - tt
+     - 0 wrong codes in 8, start to done 44.94 ns
+   * - pdwrite
+     - fs
+     - 0 wrong codes, start to done 44.97 ns
+   * - powerdown
+     - ff
+     - 7.97 nA, stored nodes within 9.7e-6% of their rails
+   * - powerdown, vaon 1.62 V
+     - ff
+     - 9.38 nA
+   * - convert
+     - fs
+     - 0 wrong codes in 8, start to done 44.97 ns
+   * - convert
+     - ss
+     - 0 wrong codes in 8, start to done 45.03 ns
+   * - transfer
+     - tt
+     - 0 errors in 33 conversions (every count and a read-back), start to done 44.94 ns
+   * - wake
+     - ss
+     - 0 wrong codes, peak vdd current 25.99 mA
+   * - power
+     - tt
+     - 420.97 µW at 20 MS/s, 0 wrong codes
+
+The extracted banks add about a tenth to a conversion run's time: the convert bench at tt took 244 s against 221 s for commit af0e62a, both run on the same shared host on 2026-12-20.
 
 Crossed corners
 ---------------
