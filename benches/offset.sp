@@ -1,8 +1,9 @@
 PAVIC core comparator error after reset
 .option num_threads=1
 * Gear integration ran each sample 1.6 times faster than trapezoidal, and moved the error by
-* 0.008 step, the same as halving trapezoidal's step did
-.option method=gear
+* 0.008 step, the same as halving trapezoidal's step did. Device bypass cut the work of each
+* transient by about 13% and moved the trip by at most 0.0012 step.
+.option method=gear bypass=1
 .include spice/pavic_column.spice
 
 * Bench driver: source resistance into a kit buffer on the gated rail
@@ -15,7 +16,7 @@ xbuf a vss vss vddg vddg out sky130_fd_sc_hd__buf_2
 vsupply vdd 0 {vdd}
 rrail vdd vddg 1
 
-* Test inputs in steps, one for each trial, set by the search below
+* Test inputs in steps, one for each trial. The search below sets vin directly.
 .param u1=0 u2=0
 
 * Clock, 160 MHz, rising edges at 3.75 + k*6.25 ns after the buffer
@@ -81,75 +82,131 @@ xcore bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15
 
 .control
 save v(fg) v(cmp) v(vddg) v(xcore.x1.ck)
+let supply = @vsupply[dc]
+set supply = "$&supply"
 
-* Bisect both trials at once, cmp read 0.1 ns before the sampling edge. Seven passes leave
-* the trip within 0.004 step, finer than the step-size noise of the trip itself.
-set lo1 = -0.5
-set hi1 = 0.5
-set lo2 = -0.5
-set hi2 = 0.5
+* Search both trials at once on a 1/128-step grid inside +-5/16 step, with cmp read 0.1 ns
+* before the sampling edge. A trip beyond 5/16 ends in the outer cell and reads 0.309 step,
+* so it still fails the 0.3-step limit. From 0 the search steps outward by 1/16 step up to
+* 3/16, where nearly every trip lies, and then bisects.
+set lo1 = -0.3125
+set hi1 = 0.3125
+set lo2 = -0.3125
+set hi2 = 0.3125
+set done1 = 0
+set done2 = 0
 set polarity_errors = 0
 set weak_reads = 0
 set pass = 0
-repeat 7
-  let mid1 = ($lo1 + $hi1) / 2
-  let mid2 = ($lo2 + $hi2) / 2
-  set mid1 = "$&mid1"
-  set mid2 = "$&mid2"
-  alterparam u1 = $mid1
-  alterparam u2 = $mid2
-  reset
-  tran 50p 53.7n
-  meas tran before1 find v(cmp) at=22.4n
-  meas tran read1 find v(cmp) at=28.65n
-  meas tran before2 find v(cmp) at=47.4n
-  meas tran read2 find v(cmp) at=53.65n
-  meas tran trip find v(fg) at=9.9n
-  meas tran fg_strobe find v(fg) at=26.3n
-  meas tran rail find v(vddg) at=9.9n
-  echo offset: pass $pass u1 = $mid1 cmp $&read1, u2 = $mid2 cmp $&read2
+repeat 8
+  if $done1 = 0 | $done2 = 0
 
-  * Check the decision before each trial and the level of each read
-  if before1 > 0.5 * rail | before2 < 0.5 * rail
-    set polarity_errors = 1
-  end
-  if abs(read1 - 0.5 * rail) < 0.3 * rail | abs(read2 - 0.5 * rail) < 0.3 * rail
-    set weak_reads = 1
-  end
+    * Pick the next input of each trial
+    let mid1 = ($lo1 + $hi1) / 2
+    if $hi1 = 0.3125 & $lo1 > -0.3125 & $hi1 - $lo1 > 0.125
+      let mid1 = $lo1 + 0.0625
+    end
+    if $lo1 = -0.3125 & $hi1 < 0.3125 & $hi1 - $lo1 > 0.125
+      let mid1 = $hi1 - 0.0625
+    end
+    let mid2 = ($lo2 + $hi2) / 2
+    if $hi2 = 0.3125 & $lo2 > -0.3125 & $hi2 - $lo2 > 0.125
+      let mid2 = $lo2 + 0.0625
+    end
+    if $lo2 = -0.3125 & $hi2 < 0.3125 & $hi2 - $lo2 > 0.125
+      let mid2 = $hi2 - 0.0625
+    end
+    set mid1 = "$&mid1"
+    set mid2 = "$&mid2"
 
-  * Keep the half that holds the trip
-  if read1 > 0.5 * rail
-    set hi1 = $mid1
-  else
-    set lo1 = $mid1
-  end
-  if read2 > 0.5 * rail
-    set hi2 = $mid2
-  else
-    set lo2 = $mid2
-  end
+    * Step the test plate with alter, because a reset would parse the whole deck again
+    let rest = 0.5 * $supply
+    let in1 = (0.5 + $mid1) * $supply
+    let in2 = (0.5 + $mid2) * $supply
+    alter @vin[pwl] = [ 0 $&rest 22.36n $&rest 22.44n $&in1 28.61n $&in1 28.69n $&rest 47.36n $&rest 47.44n $&in2 ]
 
-  * Step size from the first two passes of trial 1
-  if $pass = 0
-    set fg_zero = "$&fg_strobe"
-    set trip_v = "$&trip"
+    * Stop after trial 1 once trial 2 is found
+    if $done2 = 1
+      tran 50p 28.7n
+    else
+      tran 50p 53.7n
+    end
+    meas tran before1 find v(cmp) at=22.4n
+    meas tran read1 find v(cmp) at=28.65n
+    meas tran trip find v(fg) at=9.9n
+    meas tran fg_strobe find v(fg) at=26.3n
+    meas tran rail find v(vddg) at=9.9n
+    if $done2 = 0
+      meas tran before2 find v(cmp) at=47.4n
+      meas tran read2 find v(cmp) at=53.65n
+      echo offset: pass $pass u1 = $mid1 cmp $&read1, u2 = $mid2 cmp $&read2
+    else
+      echo offset: pass $pass u1 = $mid1 cmp $&read1
+    end
+
+    * Check the decision before each trial and the level of each read
+    if before1 > 0.5 * rail
+      set polarity_errors = 1
+    end
+    if $done2 = 0
+      if before2 < 0.5 * rail
+        set polarity_errors = 1
+      end
+    end
+    if $done1 = 0
+      if abs(read1 - 0.5 * rail) < 0.3 * rail
+        set weak_reads = 1
+      end
+    end
+    if $done2 = 0
+      if abs(read2 - 0.5 * rail) < 0.3 * rail
+        set weak_reads = 1
+      end
+    end
+
+    * Keep the part that holds each trip
+    if $done1 = 0
+      if read1 > 0.5 * rail
+        set hi1 = $mid1
+      else
+        set lo1 = $mid1
+      end
+    end
+    if $done2 = 0
+      if read2 > 0.5 * rail
+        set hi2 = $mid2
+      else
+        set lo2 = $mid2
+      end
+    end
+
+    * Take the step size from the first two passes of trial 1
+    if $pass = 0
+      set fg_zero = "$&fg_strobe"
+      set trip_v = "$&trip"
+    end
+    if $pass = 1
+      let step = abs(fg_strobe - $fg_zero) / abs($mid1)
+      set step = "$&step"
+    end
+
+    * Close each trial at one grid step
+    if $hi1 - $lo1 < 0.008
+      set done1 = 1
+    end
+    if $hi2 - $lo2 < 0.008
+      set done2 = 1
+    end
+    let next = $pass + 1
+    set pass = "$&next"
   end
-  if $pass = 1
-    let step = abs(fg_strobe - $fg_zero) / 0.25
-    set step = "$&step"
-  end
-  let next = $pass + 1
-  set pass = "$&next"
 end
 
 * Latch delay for inputs 0.05 step past each trip, rising in trial 1 and falling in trial 2
-let over1 = ($lo1 + $hi1) / 2 + 0.05
-let over2 = ($lo2 + $hi2) / 2 - 0.05
-set over1 = "$&over1"
-set over2 = "$&over2"
-alterparam u1 = $over1
-alterparam u2 = $over2
-reset
+let rest = 0.5 * $supply
+let in1 = (0.5 + ($lo1 + $hi1) / 2 + 0.05) * $supply
+let in2 = (0.5 + ($lo2 + $hi2) / 2 - 0.05) * $supply
+alter @vin[pwl] = [ 0 $&rest 22.36n $&rest 22.44n $&in1 28.61n $&in1 28.69n $&rest 47.36n $&rest 47.44n $&in2 ]
 tran 50p 53.7n
 let half = 0.5 * v(vddg)[0]
 set half = "$&half"
@@ -159,6 +216,12 @@ meas tran delay_fall trig v(xcore.x1.ck) val=$half td=50n rise=1 targ v(cmp) val
 let error_after_low = ($lo1 + $hi1) / 2
 let error_after_high = ($lo2 + $hi2) / 2
 let error_lsb = max(abs(error_after_low), abs(error_after_high))
+
+* Report a search that did not close as beyond the limit
+if $done1 = 0 | $done2 = 0
+  echo offset: search did not close within eight passes
+  let error_lsb = 1
+end
 let trip_v = $trip_v
 let step_mv = 1000 * $step
 let cmp_delay_ns = max(delay_rise, delay_fall) * 1e9
