@@ -1,8 +1,8 @@
 PAVIC core comparator error after reset
 .option num_threads=1
 * Gear integration ran each sample 1.6 times faster than trapezoidal, and moved the error by
-* 0.008 step, the same as halving trapezoidal's step did. Device bypass cut the work of each
-* transient by about 13% and moved the trip by at most 0.0012 step.
+* 0.008 step, the same as halving trapezoidal's step did. Device bypass takes about 13% off
+* each transient and moved single trips by up to 0.0012 step, less than the 1/128-step grid.
 .option method=gear bypass=1
 .include spice/pavic_column.spice
 
@@ -16,7 +16,7 @@ xbuf a vss vss vddg vddg out sky130_fd_sc_hd__buf_2
 vsupply vdd 0 {vdd}
 rrail vdd vddg 1
 
-* Test inputs in steps, one for each trial. The search below sets vin directly.
+* Test inputs in steps, one for each trial. The search below rewrites these levels with alter.
 .param u1=0 u2=0
 
 * Clock, 160 MHz, rising edges at 3.75 + k*6.25 ns after the buffer

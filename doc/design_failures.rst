@@ -246,3 +246,11 @@ wsel is now one-hot in 16 flops behind the write clock gate, which clocks them o
 The sequencer of commit 23195a9 meets setup at 200 MHz by 0.008 ns at sky130_fd_sc_hd__ss_100C_1v60, the flow's slow library, but misses by 0.198 ns at ss_n40C_1v60, where its flops are slower, and the kit has no slow library at the specification's 0 C.
 A scratch flow run at 160 MHz with the cold library met every register check, and its only miss was the 200 MHz output limit of ctl, which the convert bench at ss shows is not needed at 160 MHz (see Sequencer flow in the design notes).
 The datasheet now specifies clk up to 160 MHz, which the specification requires, and gives the 200 MHz figures of the fast bench as stretch figures only.
+
+Offset bench with a shorter lead
+--------------------------------
+
+Opening the reset at 3.75 ns, one clock period earlier than at 10 ns, would have taken about 12% off every pass of the offset bench.
+On a scratch copy of the deck at commit af0e62a it moved the error after a low decision of ss sample 10 from 0.240 to 0.208 step, while the error after a high decision moved by less than 0.001 step.
+With the shorter lead the latch meets the reset's opening in the state of the operating point, not after a decision taken with the reset closed, and the trial after a low decision depends on that state.
+The bench keeps the 10 ns lead, so each trial still starts one full clock period after a decision with the reset closed.

@@ -629,10 +629,10 @@ The harness feeds the sequencer from the gated rail through the 0 V source vsequ
      - 6
      - up to 116
    * - offset
-     - core alone, test plate bisected in seven passes after a low and after a high decision
+     - core alone, test plate searched after a low and after a high decision in five to eight passes, then one latch-delay pass (see Offset bench search)
      - all five, 30 samples each
      - 150
-     - up to 27
+     - up to 38
    * - reset
      - core alone, reset from fg at 0 V and at Vg, from ±16.5-step residuals, and a one-unit step with the reset closed
      - all five, and tt, ss, ff in the core's configuration
@@ -670,6 +670,7 @@ The harness feeds the sequencer from the gated rail through the 0 V source vsequ
      - 107
 
 The times are from the CI run of 2026-12-20 at 09:23 UTC (.ci/run on a clean clone of commit 8f0ba72), with eight runs sharing eight cores, taken from the files that each run wrote in the build tree (from its first to its last).
+The offset bench's time is from its own runs at commit d8078ff (see Offset bench search), on a host shared with other jobs.
 The whole of .ci/run took 18.8 minutes and 99 CPU-minutes, including the planted faults (50 s for the three of the column's configuration) and the drawn core's checks.
 The offset bench takes 56 of those CPU-minutes and the power bench is the longest single run.
 The earlier CI run of 2026-12-20 at 04:29 UTC (commit 0a4fd29) took 146 CPU-minutes for fewer benches, with the offset bench at 89 CPU-minutes, so the host's speed varies between runs by about a third.
@@ -679,8 +680,80 @@ At commit 1e9f4cb on 2026-12-20 it gave no wrong code in the 33 conversions of a
 
 The column benches run with KLU, a 100 ps step cap and XSPICE's trtol restored to 7 (``[spice]`` in ``signoff/pavic.toml``).
 The power-down bench keeps a 20 ps cap, because its 100 ns average of a few nA read 18.5 nA at ff with 100 ps against 7.4 nA with 20 ps.
-The core benches keep trapezoidal integration at 50 ps in the reset bench, and the offset bench uses gear at 50 ps with seven bisection passes.
-On the offset bench at ss with 30 mismatch samples, the worst error moved from 0.2402 to 0.2383 step with those two changes, and its CPU time over the five corners fell from 152 CPU-minutes (CI run of commit bd92ff5 on 2026-12-20, which took 30.3 minutes and 191 CPU-minutes in all) to 89.
+The core benches keep a 50 ps step cap, with trapezoidal integration in the reset bench and gear in the offset bench.
+Gear and seven bisection passes in place of eight moved the worst error of the offset bench at ss from 0.2402 to 0.2383 step, and its CPU time over the five corners fell from 152 CPU-minutes (CI run of commit bd92ff5 on 2026-12-20, which took 30.3 minutes and 191 CPU-minutes in all) to 89.
+
+Offset bench search
+~~~~~~~~~~~~~~~~~~~
+
+The offset bench finds each trip on a grid of 1/128 step inside ±5/16 step.
+It tests 0 first, steps outward by 1/16 step up to 3/16 step and then bisects, so a trip within 1/16 step of 0 takes five passes and one beyond 3/16 step takes eight.
+A trip beyond 5/16 step ends in the outer cell and reads 0.309 step, so it still fails the 0.3-step row.
+Both trials share each pass, and once the trial after a high decision is found, the remaining passes stop at 28.7 ns, after the other trial.
+Each pass steps the test plate with ``alter``, because ``alterparam`` needs a reset, which parses the whole deck again, and ngspice skips the model of a device whose terminal voltages have not moved beyond its tolerances (``.option bypass=1``).
+The latch-delay pass follows the search as before.
+
+The table compares the bench with the seven-pass bisection from ±0.5 step on the same 30 samples of each corner.
+Both ran as ``signoff sim signoff/pavic.toml offset --corner C --samples 30 -j 3`` on 2026-12-20, the bisection at commit af0e62a and the search at commit d8078ff, on this host with other jobs beside them.
+The CPU time is that of the whole command, from ``/usr/bin/time``.
+Every figure that moved (error_after_low, error_after_high or error_lsb) moved by exactly one grid step, 0.0078 step, and the worst error of every corner is unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Passes per run, full and trial 1 alone
+     - CPU, bisection (s)
+     - CPU, search (s)
+     - Figures moved, of 90
+     - Largest move (step)
+     - Worst error (step)
+   * - tt
+     - 5.1 and 0.0
+     - 1053
+     - 485
+     - 12
+     - 0.0078
+     - 0.0898
+   * - ss
+     - 5.0 and 1.6
+     - 917
+     - 798
+     - 18
+     - 0.0078
+     - 0.2383
+   * - ff
+     - 5.3 and 0.0
+     - 894
+     - 785
+     - 18
+     - 0.0078
+     - 0.1055
+   * - sf
+     - 5.5 and 0.0
+     - 1281
+     - 760
+     - 11
+     - 0.0078
+     - 0.1367
+   * - fs
+     - 5.3 and 0.0
+     - 936
+     - 772
+     - 8
+     - 0.0078
+     - 0.0977
+
+In all, the five corners took 84.7 CPU-minutes with the bisection and 60.0 with the search.
+The host's load changed between those runs, so samples 1, 6, 11, 16, 21 and 26 of each corner were then run again in pairs, each sample's two run decks straight after each other with ngspice alone: the search took 65.5% of the bisection's CPU time (714 s against 1091 s).
+Counted in instructions under valgrind (``--tool=cachegrind``) on the same run decks, which the load does not change, tt sample 1, a five-pass sample, took 59% of the bisection's work (58.6 against 99.9 billion), and ss sample 10, an eight-pass sample, took 74% (75.4 against 102.3 billion).
+
+The search does not reach half of the bisection's work.
+Every decision needs a full trial, about 27 ns of transient, because the history before each trial sets the error: opening the reset one clock period earlier moved ss sample 10 by 0.031 step (see the design failures), and a 70 or 100 ps step cap moved tt sample 10 by 0.0034 or 0.0078 step.
+The bench's drivers (kit buffers and plate drivers) hold three quarters of the deck's transistors, and dropping any of them shifts the mismatch draw of every later device, and so every sample.
+Below half, a bench would have to place each trip within one grid step from fewer decisions.
+The zero of x1 − x2 just before the strobe came within 0.0085 step of both trips of tt sample 10, but after a low decision at ss it lay 0.096 step above the trip of sample 10, because x2 is still recovering from the forced decision when the latch fires.
+Those figures come from scratch copies of the deck at commit af0e62a, run with ngspice on the baseline's run folders on 2026-12-20.
 
 Model
 -----
