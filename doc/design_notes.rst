@@ -692,6 +692,7 @@ A trip beyond 5/16 step ends in the outer cell and reads 0.309 step, so it still
 Both trials share each pass, and once the trial after a high decision is found, the remaining passes stop at 28.7 ns, after the other trial.
 Each pass steps the test plate with ``alter``, because ``alterparam`` needs a reset, which parses the whole deck again, and ngspice skips the model of a device whose terminal voltages have not moved beyond its tolerances (``.option bypass=1``).
 The latch-delay pass follows the search as before.
+The printed step (step_mv) now comes from the 1/16-step input of the second pass instead of a 1/4-step one, and read from 8.5% lower to 3.2% higher in the runs below; no row uses it.
 
 The table compares the bench with the seven-pass bisection from ±0.5 step on the same 30 samples of each corner.
 Both ran as ``signoff sim signoff/pavic.toml offset --corner C --samples 30 -j 3`` on 2026-12-20, the bisection at commit af0e62a and the search at commit d8078ff, on this host with other jobs beside them.
