@@ -254,3 +254,11 @@ The first draft of the row slice stood the cell's pull-down and pull-up gate pad
 Magic's full rules then found 64 poly, 64 poly-contact and 128 li spacing errors in the bank, because the generator draws each device's pad with its own poly, contact and npc, which do not merge with a facing pad (dev run of ``layout/pavic_rows.tcl`` on 2026-12-20).
 In the same run, the clk via's met3 landing stood 0.28 µm from the pd_hold bus, and tall contact landings on the word-line run made notches under 0.14 µm in met1.
 Facing pads now stand 0.64 µm apart, landings on horizontal met1 runs lie flat, and the slice is 14.25 µm tall, 0.55 µm more than the draft.
+
+Offset bench with a shorter lead
+--------------------------------
+
+Opening the reset at 3.75 ns, one clock period earlier than at 10 ns, would have taken about 12% off every pass of the offset bench.
+On a scratch copy of the deck at commit af0e62a it moved the error after a low decision of ss sample 10 from 0.240 to 0.208 step, while the error after a high decision moved by less than 0.001 step.
+With the shorter lead the latch meets the reset's opening in the state of the operating point, not after a decision taken with the reset closed, and the trial after a low decision depends on that state.
+The bench keeps the 10 ns lead, so each trial still starts one full clock period after a decision with the reset closed.
