@@ -11,8 +11,9 @@ from pathlib import Path
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 CODE_BITS = 5
 READ_DELAY_NS = 1.0
-# Gated-rail decap of the header schematic (120 units of 0.315 pF), for the decap current estimate
-DECAP_PF = 37.8
+# Gated-rail decap of the header (20 units of 0.315 pF), for the decap current estimate
+DECAP_PF = 6.3
+SETTLED_SHARE = 0.99
 
 
 class MeasureError(Exception):
@@ -99,17 +100,25 @@ def conversions(table, expected, vdd):
     results = []
     for conversion in expected["conversions"]:
         e0 = conversion["e0_ns"] * 1e-9
-        starts = crossings(time, start, half, True, e0 - period)
+        held = conversion.get("start_held", False)
+        if held:
+            # A start held high through the wake has no edge of its own, so it gives no latency
+            if value_at(time, start, e0) <= half:
+                raise MeasureError(f"start is not high at E0 {e0 * 1e9:.2f} ns")
+        else:
+            starts = crossings(time, start, half, True, e0 - period)
+            if not starts or starts[0] > e0:
+                raise MeasureError(f"no start edge before E0 at {e0 * 1e9:.2f} ns")
         dones = crossings(time, done, half, True, e0)
-        if not starts or starts[0] > e0:
-            raise MeasureError(f"no start edge before E0 at {e0 * 1e9:.2f} ns")
         if not dones or dones[0] > e0 + 7 * period:
-            results.append({"count": conversion["count"], "code": None, "latency_ns": None})
+            results.append({"count": conversion["count"], "code": None, "latency_ns": None,
+                            "e0": e0, "done": None})
             continue
         read = dones[0] + READ_DELAY_NS * 1e-9
         code = sum((value_at(time, bits[b], read) > half) << b for b in range(CODE_BITS))
         results.append({"count": conversion["count"], "code": code,
-                        "latency_ns": (dones[0] - starts[0]) * 1e9})
+                        "latency_ns": None if held else (dones[0] - starts[0]) * 1e9,
+                        "e0": e0, "done": dones[0]})
     return results
 
 
@@ -126,7 +135,42 @@ def printed_code_figures(table, expected, vdd):
     results = conversions(table, expected, vdd)
     for r in results:
         print(f"measure: count {r['count']:2d} code {r['code']} start to done {r['latency_ns']}")
-    return code_figures(results)
+    figures = code_figures(results)
+    figures["vddg_min_v"] = rail_lowest(table, results, expected["period_ns"])
+    return figures
+
+
+def rail_lowest(table, results, period_ns):
+    """Lowest gated rail from each E0 until its code is read; a conversion with no done is taken for 7 periods."""
+    if not results:
+        raise MeasureError("no conversion to take the gated rail over")
+    time = column(table, "time")
+    vddg = column(table, "v(vddg)")
+    lowest = []
+    for r in results:
+        t_from = r["e0"]
+        t_to = r["done"] + READ_DELAY_NS * 1e-9 if r["done"] is not None else t_from + 7 * period_ns * 1e-9
+        t_to = min(t_to, time[-1])
+        inside = [v for t, v in zip(time, vddg) if t_from < t < t_to]
+        lowest.append(min(inside + [value_at(time, vddg, t_from), value_at(time, vddg, t_to)]))
+    return worst(lowest, larger_is_worse=False)
+
+
+def settle_ns(table, release_ns, e0_ns, vdd):
+    """Time from pd falling until vddg stays within 1% of vdd, up to E0."""
+    time = column(table, "time")
+    vddg = column(table, "v(vddg)")
+    t_from, t_to = release_ns * 1e-9, e0_ns * 1e-9
+    if not time[0] <= t_from < t_to <= time[-1]:
+        raise MeasureError(f"pd release {release_ns} ns and E0 {e0_ns} ns are not inside the run")
+    level = SETTLED_SHARE * vdd
+    if value_at(time, vddg, t_to) < level:
+        raise MeasureError(f"vddg is not within 1% of {vdd} V at E0 {e0_ns} ns")
+    rises = crossings(time, vddg, level, True, t_from)
+    rises = [t for t in rises if t <= t_to]
+    if not rises or value_at(time, vddg, t_from) >= level:
+        raise MeasureError("vddg does not rise from below 1% of vdd after pd falls")
+    return (rises[-1] - t_from) * 1e9
 
 
 def average(time, values, t_from, t_to):
@@ -149,7 +193,7 @@ def supply_power_uw(table, vdd, vaon, t_from, t_to):
 
 
 def power_figures(table, expected, vdd, vaon):
-    """Supply power, the sequencer's share and the gated rail's lowest point over the power window."""
+    """Supply power and the sequencer's share over the power window."""
     if not expected.get("window_ns"):
         raise MeasureError("no power window")
     t_from, t_to = (t * 1e-9 for t in expected["window_ns"])
@@ -165,12 +209,8 @@ def power_figures(table, expected, vdd, vaon):
     if not 0 < sequencer < active:
         raise MeasureError(f"sequencer power {sequencer:.4g} uW is not between 0 and the total {active:.4g} uW")
 
-    vddg = column(table, "v(vddg)")
-    inside = [v for t, v in zip(time, vddg) if t_from < t < t_to]
-    lowest = min(inside + [value_at(time, vddg, t_from), value_at(time, vddg, t_to)])
     return {"active_uw": active, "sequencer_uw": sequencer,
             "energy_pj": active / (rate / 1e6),
-            "vddg_min_v": lowest,
             "conversion_rate_msps": rate / 1e6}
 
 
@@ -207,6 +247,33 @@ def peak_supply_ma(table, window_ns, source="i(vvdd)"):
     return max(drawn) * 1e3
 
 
+def wake_figures(table, expected, vdd):
+    """Codes, peak vdd current, settling and the lowest gated rail over the wake cases, one column each."""
+    if not expected.get("cases"):
+        raise MeasureError("no wake case")
+    results, peaks, settles, lowest = [], [], [], []
+    for case in expected["cases"]:
+        suffix = case["suffix"]
+        names = ["v(start)", "v(done)", "i(vvdd)", "v(vddg)"] + [f"v(code{b})" for b in range(CODE_BITS)]
+        view = {"time": column(table, "time")}
+        for name in names:
+            view[name] = column(table, name.replace(")", f"{suffix})"))
+        job = {"period_ns": expected["period_ns"], "conversions": case["conversions"]}
+        found = conversions(view, job, vdd)
+        for r in found:
+            print(f"measure: count {r['count']:2d} code {r['code']} start to done {r['latency_ns']}")
+        results += found
+        peaks.append(peak_supply_ma(view, case["window_ns"]))
+        settles.append(settle_ns(view, case["release_ns"], case["conversions"][0]["e0_ns"], vdd))
+        lowest.append(rail_lowest(view, found, expected["period_ns"]))
+        print(f"measure: wake case '{suffix}', peak {peaks[-1]:.3f} mA, vddg within 1% after {settles[-1]:.3f} ns")
+    figures = code_figures(results)
+    figures["peak_vdd_ma"] = worst(peaks)
+    figures["vddg_settle_ns"] = worst(settles)
+    figures["vddg_min_v"] = worst(lowest, larger_is_worse=False)
+    return figures
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
@@ -235,12 +302,12 @@ def main(argv=None):
             figures |= printed_code_figures(table, expected, vdd)
         elif args.bench == "powerdown":
             figures = powerdown_figures(table, expected, environment_volts("SIGNOFF_VAON"))
+        elif args.bench == "wake":
+            figures = wake_figures(table, expected, vdd)
         else:
             figures = printed_code_figures(table, expected, vdd)
             if args.bench == "transfer":
                 figures["errors"] = figures.pop("code_errors")
-            if args.bench == "wake":
-                figures["peak_vdd_ma"] = peak_supply_ma(table, expected["window_ns"])
     except (MeasureError, OSError, ValueError, KeyError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -8,8 +8,8 @@
 .control
 set wr_singlescale
 set wr_vecnames
-save v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
+save v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(vddg)
 run
-wrdata pdwrite.dat v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
+wrdata pdwrite.dat v(start) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(vddg)
 .endc
 .end

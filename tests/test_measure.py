@@ -23,12 +23,13 @@ def step(t, at, low, high):
     return high if t >= at else low
 
 
-def conversion_table(path, events, stop_ns=200.0):
+def conversion_table(path, events, stop_ns=200.0, vddg=1.79):
     """Start, done and code waveforms with sharp edges: events are (start_ns, done_ns, code).
 
     done falls 6 ns after its start edge, as the sequencer drops it once the start is taken.
+    The gated rail is steady at vddg.
     """
-    names = ["v(start)", "v(done)"] + [f"v(code{b})" for b in range(5)]
+    names = ["v(start)", "v(done)"] + [f"v(code{b})" for b in range(5)] + ["v(vddg)"]
     times = sorted({0.0, stop_ns * 1e-9}
                    | {t * 1e-9 for s, d, _ in events for t in (s - 0.01, s, s + 5.99, s + 6, d - 0.01, d, d + 0.01)})
     rows = []
@@ -41,7 +42,7 @@ def conversion_table(path, events, stop_ns=200.0):
                 done, code = VDD, c
             if t >= (s + 6) * 1e-9:
                 done = VDD if t >= d * 1e-9 else 0.0
-        rows.append([t, start, done] + [VDD * ((code >> b) & 1) for b in range(5)])
+        rows.append([t, start, done] + [VDD * ((code >> b) & 1) for b in range(5)] + [vddg])
     write_table(path, names, rows)
 
 
@@ -127,16 +128,82 @@ def test_power_known_answer(tmp_path):
     assert figures["sequencer_uw"] == pytest.approx(36.0, rel=1e-6)
     assert figures["conversion_rate_msps"] == pytest.approx(25.0)
     assert figures["energy_pj"] == pytest.approx(181.8 / 25.0, rel=1e-6)
-    assert figures["vddg_min_v"] == pytest.approx(1.76)
 
 
-def test_power_takes_the_lower_dip_in_either_order(tmp_path):
-    write_table(tmp_path / "p.dat", POWER_COLUMNS, supply_rows(-20e-6, dip=(20.0, 1.74)))
-    table = measure.read_table(tmp_path / "p.dat")
-    assert measure.power_figures(table, POWER_JOB, 1.8, 1.8)["vddg_min_v"] == pytest.approx(1.74)
-    write_table(tmp_path / "p.dat", POWER_COLUMNS, supply_rows(-20e-6, dip=(80.0, 1.74)))
-    table = measure.read_table(tmp_path / "p.dat")
-    assert measure.power_figures(table, POWER_JOB, 1.8, 1.8)["vddg_min_v"] == pytest.approx(1.74)
+def rail_table(path, dips):
+    """vddg at 1.8 V with triangular dips of 1 ns base: dips are (centre_ns, depth_v)."""
+    rows = []
+    for i in range(801):
+        t = i * 0.125e-9
+        v = 1.8 - sum(depth * max(0.0, 1.0 - abs(t - centre * 1e-9) / 0.5e-9) for centre, depth in dips)
+        rows.append([t, v])
+    write_table(path, ["v(vddg)"], rows)
+    return measure.read_table(path)
+
+
+RAIL_RESULTS = [{"e0": 10e-9, "done": 40e-9}, {"e0": 60e-9, "done": None}]
+
+
+def test_rail_lowest_known_answer(tmp_path):
+    print("measure: a 12 mV dip during a conversion, deeper ones before E0 and after the read")
+    table = rail_table(tmp_path / "r.dat", [(5.0, 0.05), (25.0, 0.012), (42.0, 0.03)])
+    assert measure.rail_lowest(table, RAIL_RESULTS, PERIOD_NS) == pytest.approx(1.788)
+
+
+def test_rail_lowest_counts_the_read_and_a_missing_done(tmp_path):
+    table = rail_table(tmp_path / "r.dat", [(40.75, 0.02)])
+    assert measure.rail_lowest(table, RAIL_RESULTS, PERIOD_NS) == pytest.approx(1.78)
+    table = rail_table(tmp_path / "r.dat", [(100.0, 0.02)])
+    assert measure.rail_lowest(table, RAIL_RESULTS, PERIOD_NS) == pytest.approx(1.78)
+
+
+@pytest.mark.parametrize("dips", [[(20.0, 0.01), (70.0, 0.03)], [(20.0, 0.03), (70.0, 0.01)]])
+def test_rail_lowest_in_both_orders(tmp_path, dips):
+    table = rail_table(tmp_path / "r.dat", dips)
+    assert measure.rail_lowest(table, RAIL_RESULTS, PERIOD_NS) == pytest.approx(1.77)
+
+
+def test_rail_lowest_needs_its_column_and_a_conversion(tmp_path):
+    table = supply_table(tmp_path / "w.dat", [])
+    with pytest.raises(measure.MeasureError):
+        measure.rail_lowest(table, RAIL_RESULTS, PERIOD_NS)
+    table = rail_table(tmp_path / "r.dat", [])
+    with pytest.raises(measure.MeasureError):
+        measure.rail_lowest(table, [], PERIOD_NS)
+
+
+def ramp_table(path, release_ns, rise_ns, vdd=1.8, sag=0.0):
+    """vddg at 0 V until release, rising linearly to vdd over rise_ns, then sagging by sag at 30 ns."""
+    rows = []
+    for i in range(401):
+        t = i * 0.1e-9
+        v = vdd * min(1.0, max(0.0, (t - release_ns * 1e-9) / (rise_ns * 1e-9)))
+        if 29.5e-9 < t < 30.5e-9:
+            v -= sag
+        rows.append([t, v])
+    write_table(path, ["v(vddg)"], rows)
+    return measure.read_table(path)
+
+
+def test_settle_known_answer(tmp_path):
+    print("measure: a 4 ns ramp reaches 99% after 3.96 ns")
+    table = ramp_table(tmp_path / "s.dat", 10.0, 4.0)
+    assert measure.settle_ns(table, 10.0, 38.0, 1.8) == pytest.approx(3.96, abs=0.01)
+    table = ramp_table(tmp_path / "s.dat", 10.0, 8.0)
+    assert measure.settle_ns(table, 10.0, 38.0, 1.8) == pytest.approx(7.92, abs=0.01)
+
+
+def test_settle_takes_the_last_entry(tmp_path):
+    table = ramp_table(tmp_path / "s.dat", 10.0, 4.0, sag=0.1)
+    assert measure.settle_ns(table, 10.0, 38.0, 1.8) == pytest.approx(20.5, abs=0.05)
+
+
+@pytest.mark.parametrize("release, e0", [(10.0, 12.0), (-1.0, 38.0), (10.0, 50.0), (20.0, 38.0)])
+def test_settle_fails_without_a_settled_rise(tmp_path, release, e0):
+    print("measure: a rail not settled at E0, a window outside the run or a rail already high must fail")
+    table = ramp_table(tmp_path / "s.dat", 10.0, 4.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_ns(table, release, e0, 1.8)
 
 
 @pytest.mark.parametrize("sequencer_a", [20e-6, -200e-6])
@@ -148,7 +215,7 @@ def test_power_rejects_a_sequencer_share_out_of_range(tmp_path, sequencer_a):
         measure.power_figures(table, POWER_JOB, 1.8, 1.8)
 
 
-@pytest.mark.parametrize("missing", POWER_COLUMNS)
+@pytest.mark.parametrize("missing", POWER_COLUMNS[:3])
 def test_power_needs_every_column(tmp_path, missing):
     index = POWER_COLUMNS.index(missing) + 1
     rows = [row[:index] + row[index + 1:] for row in supply_rows(-20e-6)]
@@ -196,7 +263,7 @@ def test_powerdown_known_answer(tmp_path):
     assert figures["current_na"] == pytest.approx(150.0)
     assert figures["retention_pct"] == pytest.approx(100 * 0.18 / 1.98)
     assert figures["vddg_mv"] == pytest.approx(50.2)
-    assert figures["decap_current_na"] == pytest.approx(37.8e-12 * 1e-4 / 100e-9 * 1e9)
+    assert figures["decap_current_na"] == pytest.approx(6.3e-12 * 1e-4 / 100e-9 * 1e9)
 
 
 @pytest.mark.parametrize("text", [
@@ -292,35 +359,92 @@ def test_peak_current_needs_its_column(tmp_path):
         measure.peak_supply_ma(table, [30.0, 50.0])
 
 
-def wake_table(path, spike_a):
-    """Ideal codes of the wake stimulus, with i(vvdd) at -1 mA and a spike 2 ns after pd falls."""
+def wake_table(path, spikes, rises, wrong=None, held_edge=False):
+    """Ideal codes of each wake case in one table, i(vvdd) at -1 mA with a spike 2 ns after pd falls, and vddg
+    rising from 0 V to 1.8 V over a ramp from pd falling: spikes and rises are one per case."""
     job = json.loads((measure.CASES / "stimulus_wake.json").read_text())
-    events = [(c["start_ns"], c["e0_ns"] + 6 * job["period_ns"] + 1.2, c["count"]) for c in job["conversions"]]
-    conversion_table(path, events, stop_ns=job["stop_ns"])
-    table = measure.read_table(path)
-    release = job["window_ns"][0] * 1e-9
-    names = [name for name in table if name != "time"]
-    times = sorted(set(table["time"]) | {release + i * 0.25e-9 for i in range(40)})
-    rows = []
-    for t in times:
-        current = -1e-3 + spike_a * max(0.0, 1.0 - abs(t - release - 2e-9) / 1e-9)
-        rows.append([t] + [measure.value_at(table["time"], table[name], t) for name in names] + [current])
-    write_table(path, names + ["i(vvdd)"], rows)
+    columns = {}
+    times = set()
+    for index, case in enumerate(job["cases"]):
+        events = [(c["start_ns"], c["e0_ns"] + 6 * job["period_ns"] + 1.2, c["count"] ^ (index == wrong))
+                  for c in case["conversions"]]
+        conversion_table(path, events, stop_ns=job["stop_ns"])
+        columns[case["suffix"]] = measure.read_table(path)
+        times |= set(columns[case["suffix"]]["time"])
+        times |= {case["release_ns"] * 1e-9 + i * 0.25e-9 for i in range(40)}
+    names, rows = [], []
+    for case in job["cases"]:
+        names += [n.replace(")", case["suffix"] + ")") for n in ["v(start)", "v(done)"]
+                  + [f"v(code{b})" for b in range(5)] + ["i(vvdd)", "v(vddg)"]]
+    for t in sorted(times):
+        row = [t]
+        for case, spike_a, rise_ns in zip(job["cases"], spikes, rises):
+            table = columns[case["suffix"]]
+            release = case["release_ns"] * 1e-9
+            start = measure.value_at(table["time"], table["v(start)"], t)
+            conversion = case["conversions"][0]
+            if conversion.get("start_held") and not held_edge:
+                start = 1.8 if conversion["start_ns"] * 1e-9 <= t < (conversion["e0_ns"] + 0.5) * 1e-9 else 0.0
+            row.append(start)
+            row += [measure.value_at(table["time"], table[n], t)
+                    for n in ["v(done)"] + [f"v(code{b})" for b in range(5)]]
+            row.append(-1e-3 + spike_a * max(0.0, 1.0 - abs(t - release - 2e-9) / 1e-9))
+            row.append(1.8 * min(1.0, max(0.0, (t - release) / (rise_ns * 1e-9))))
+        rows.append(row)
+    write_table(path, names, rows)
 
 
-def test_wake_command_prints_peak_current(tmp_path, monkeypatch, capsys):
-    print("measure: the wake command on ideal codes with a 24 mA spike on 1 mA after pd falls")
-    wake_table(tmp_path / "wake.dat", -24e-3)
+def run_wake(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert measure.main(["wake"]) == 0
+    return measure.main(["wake"])
+
+
+def test_wake_command_prints_both_cases(tmp_path, monkeypatch, capsys):
+    print("measure: the wake command on ideal codes, spikes of 24 and 12 mA on 1 mA, rails settled in 4 and 6 ns")
+    wake_table(tmp_path / "wake.dat", [-24e-3, -12e-3], [4.0, 6.0])
+    assert run_wake(tmp_path, monkeypatch) == 0
     out = capsys.readouterr().out
     assert "code_errors = 0" in out
-    assert "peak_vdd_ma = 25" in out
+    assert "conversions = 2" in out
+    assert "peak_vdd_ma = 25\n" in out
+    assert "vddg_settle_ns = 5.94\n" in out
+    assert "vddg_min_v = 1.8\n" in out
+
+
+def test_wake_command_takes_the_worst_case_in_either_order(tmp_path, monkeypatch, capsys):
+    wake_table(tmp_path / "wake.dat", [-12e-3, -24e-3], [6.0, 4.0])
+    assert run_wake(tmp_path, monkeypatch) == 0
+    out = capsys.readouterr().out
+    assert "peak_vdd_ma = 25\n" in out
+    assert "vddg_settle_ns = 5.94\n" in out
+
+
+@pytest.mark.parametrize("wrong", [0, 1])
+def test_wake_command_counts_a_wrong_code_in_either_case(tmp_path, monkeypatch, capsys, wrong):
+    wake_table(tmp_path / "wake.dat", [-12e-3, -12e-3], [4.0, 4.0], wrong=wrong)
+    assert run_wake(tmp_path, monkeypatch) == 0
+    assert "code_errors = 1" in capsys.readouterr().out
+
+
+def test_wake_command_fails_with_a_case_missing(tmp_path, monkeypatch):
+    wake_table(tmp_path / "wake.dat", [-12e-3, -12e-3], [4.0, 4.0])
+    table = measure.read_table(tmp_path / "wake.dat")
+    names = [n for n in table if n != "time" and "_held" not in n]
+    write_table(tmp_path / "wake.dat", names, [[t] + [table[n][i] for n in names] for i, t in enumerate(table["time"])])
+    assert run_wake(tmp_path, monkeypatch) == 1
+
+
+def test_wake_command_fails_when_the_held_start_is_low(tmp_path, monkeypatch):
+    wake_table(tmp_path / "wake.dat", [-12e-3, -12e-3], [4.0, 4.0], held_edge=True)
+    assert run_wake(tmp_path, monkeypatch) == 1
 
 
 def test_wake_command_fails_without_supply_current(tmp_path, monkeypatch):
-    assert run_on_stimulus("wake", tmp_path, monkeypatch) == 1
+    job = json.loads((measure.CASES / "stimulus_wake.json").read_text())
+    events = [(c["start_ns"], c["e0_ns"] + 6 * job["period_ns"] + 1.2, c["count"]) for c in job["cases"][0]["conversions"]]
+    conversion_table(tmp_path / "wake.dat", events, stop_ns=job["stop_ns"])
+    assert run_wake(tmp_path, monkeypatch) == 1
 
 
 def power_table(path, wrong=None):

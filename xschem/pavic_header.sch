@@ -98,7 +98,7 @@ N 420 180 640 180 {lab=hgate}
 T {Header switches, vdd to vddg} 660 -460 0 0 0.3 0.3 {}
 T {110 um hvt starts the rail: its saturation current sets the peak from vdd} 560 -400 0 0 0.2 0.2 {}
 T {(under 9 mA at ff), and it lifts vddg within 1% in 4 ns at ss} 560 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 0 0 0 {name=MHS W=5 L=0.15 nf=1 mult=22 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 0 0 0 {name=MHS W=10 L=0.15 nf=1 mult=11 model=pfet_01v8_hvt spiceprefix=X}
 N 600 -240 600 0 {lab=sgate}
 N 600 0 680 0 {lab=sgate}
 N 720 0 720 -30 {lab=vdd}

@@ -1,0 +1,39 @@
+* PAVIC header bench, power-down current of the block alone with the clock running
+.option num_threads=1
+
+* Supplies of the block
+vvdd vdd 0 {vdd}
+vvaon vaon 0 {vaon}
+
+* pd held high and a 160 MHz clock, each through its source resistance
+vpd pd_drive 0 {vdd}
+rpd pd_drive pd 200
+vclk clk_drive 0 pulse(0 {vdd} 1n 50p 50p 3.075n 6.25n)
+rclk clk_drive clk 50
+
+* Header, as after a long power-down
+xheader vdd vddg pd clk pd_hold vaon 0 pavic_header
+.ic v(vddg)=0
+
+* Next stage of pd_hold on a supply of its own: 16 word-line clamps and six isolation gates
+vload vaon_load 0 {vaon}
+xclamp0 0 pd_hold 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
+xiso0 pd_hold 0 0 0 vaon_load vaon_load iso0 sky130_fd_sc_hd__and2b_1
+xiso1 pd_hold 0 0 0 vaon_load vaon_load iso1 sky130_fd_sc_hd__and2b_1
+xiso2 pd_hold 0 0 0 vaon_load vaon_load iso2 sky130_fd_sc_hd__and2b_1
+xiso3 pd_hold 0 0 0 vaon_load vaon_load iso3 sky130_fd_sc_hd__and2b_1
+xiso4 pd_hold 0 0 0 vaon_load vaon_load iso4 sky130_fd_sc_hd__and2b_1
+xiso5 pd_hold 0 0 0 vaon_load vaon_load iso5 sky130_fd_sc_hd__and2b_1
+
+* Average both rails over 16 clock periods, once the start-up has passed
+.tran 10p 150n
+.control
+run
+meas tran vdd_current avg i(vvdd) from=50n to=150n
+meas tran vaon_current avg i(vvaon) from=50n to=150n
+meas tran vddg_end find v(vddg) at=150n
+let pd_current_na = -(vdd_current + vaon_current) * 1e9
+let vddg_mv = vddg_end * 1e3
+print pd_current_na vddg_mv
+.endc
+.end
