@@ -109,8 +109,10 @@ def conversions(table, expected, vdd):
             starts = crossings(time, start, half, True, e0 - period)
             if not starts or starts[0] > e0:
                 raise MeasureError(f"no start edge before E0 at {e0 * 1e9:.2f} ns")
+        # A held start is taken at the first rising edge after pd_hold falls, which may be one period late
+        last = e0 + (8 if held else 7) * period
         dones = crossings(time, done, half, True, e0)
-        if not dones or dones[0] > e0 + 7 * period:
+        if not dones or dones[0] > last:
             results.append({"count": conversion["count"], "code": None, "latency_ns": None,
                             "e0": e0, "done": None})
             continue

@@ -221,12 +221,13 @@ def wake_bench():
     first.convert([1] * ROWS, weights, start_ns=release + 10.0)
     first.idle(2)
 
-    # Release pd 0.5 ns before the same falling edge with start already high, so pd_hold falls
-    # at its earliest and the sequencer starts on the first rising edge after it
-    late = falling - 0.5
+    # Release pd 1 ns before the same falling edge with start already high, and hold start through
+    # the edge after the next, since pd_hold may fall one period later than its earliest
+    late = falling - 1.0
     held = Timeline("wake", period, pd_release_ns=late)
     held.convert([1] * ROWS, weights, start_ns=release + 10.0)
-    held.levels["start"] = [(0.0, 0), (release - 1.0, 1), (held.conversions[0]["e0_ns"] + SETTLE_NS, 0)]
+    e0 = held.conversions[0]["e0_ns"]
+    held.levels["start"] = [(0.0, 0), (release - 1.0, 1), (e0 + period + SETTLE_NS, 0)]
     for i in range(ROWS):
         held.levels[f"a{i}"] = [(0.0, 0), (release - 1.0, 1)]
     held.conversions[0]["start_held"] = True
@@ -249,7 +250,8 @@ def wake_bench():
                 "notes": ["each case is a column of its own with its own supplies, from a long power-down "
                           "with vddg and fg at 0 V",
                           f"first column: pd falls at {release} ns, start 10 ns later",
-                          f"second column (_held): pd falls at {late} ns with start high from {release - 1.0} ns",
+                          f"second column (_held): pd falls at {late} ns with start high from {release - 1.0} ns "
+                          f"to {e0 + period + SETTLE_NS} ns, so the conversion begins at E0 or one period later",
                           "peak supply current taken over 10 ns from pd falling"]}
     (CASES / "stimulus_wake.json").write_text(json.dumps(expected, indent=1) + "\n")
 

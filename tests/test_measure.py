@@ -491,3 +491,32 @@ def test_power_command_fails_without_supply_columns(tmp_path, monkeypatch, capsy
     monkeypatch.setenv("SIGNOFF_VAON", "1.8")
     assert run_on_stimulus("power", tmp_path, monkeypatch) == 1
     assert "no column" in capsys.readouterr().err
+
+
+def held_table(path, done_ns):
+    """start high from 5 ns to 40 ns, done and code 9 from done_ns, vddg steady."""
+    rows = []
+    for t_ns in sorted({0.0, 4.99, 5.0, 40.0, 40.01, done_ns - 0.01, done_ns, 120.0}):
+        start = VDD if 5.0 <= t_ns < 40.0 else 0.0
+        done = VDD if t_ns >= done_ns else 0.0
+        code = 9 if t_ns >= done_ns else 0
+        rows.append([t_ns * 1e-9, start, done] + [VDD * ((code >> b) & 1) for b in range(5)] + [1.8])
+    write_table(path, ["v(start)", "v(done)"] + [f"v(code{b})" for b in range(5)] + ["v(vddg)"], rows)
+    return measure.read_table(path)
+
+
+@pytest.mark.parametrize("done_ns, code", [(60.0, 9), (62.0, 9), (66.0, None)])
+def test_held_start_may_begin_one_period_late(tmp_path, done_ns, code):
+    print("measure: a held start's done counts up to 8 periods after E0, a done after that does not")
+    table = held_table(tmp_path / "h.dat", done_ns)
+    job = {"period_ns": PERIOD_NS, "conversions": [{"e0_ns": 12.0, "count": 9, "start_held": True}]}
+    result = measure.conversions(table, job, VDD)[0]
+    assert result["code"] == code
+    assert result["latency_ns"] is None
+
+
+@pytest.mark.parametrize("done_ns, code", [(53.0, 9), (56.0, None)])
+def test_edge_start_keeps_seven_periods(tmp_path, done_ns, code):
+    table = held_table(tmp_path / "h.dat", done_ns)
+    job = {"period_ns": PERIOD_NS, "conversions": [{"e0_ns": 10.0, "count": 9}]}
+    assert measure.conversions(table, job, VDD)[0]["code"] == code
