@@ -246,3 +246,33 @@ wsel is now one-hot in 16 flops behind the write clock gate, which clocks them o
 The sequencer of commit 23195a9 meets setup at 200 MHz by 0.008 ns at sky130_fd_sc_hd__ss_100C_1v60, the flow's slow library, but misses by 0.198 ns at ss_n40C_1v60, where its flops are slower, and the kit has no slow library at the specification's 0 C.
 A scratch flow run at 160 MHz with the cold library met every register check, and its only miss was the 200 MHz output limit of ctl, which the convert bench at ss shows is not needed at 160 MHz (see Sequencer flow in the design notes).
 The datasheet now specifies clk up to 160 MHz, which the specification requires, and gives the 200 MHz figures of the fast bench as stretch figures only.
+
+Gated rail drooping past 20 mV
+------------------------------
+
+The plan expected a smaller decap to hold the droop, but the first build's header already drooped the rail by 24.6 mV at ff with 38 pF, where the plates return at the end of a count-15 conversion, and by 93 mV with the decap removed (scratch copies of the wake bench on 2026-12-20).
+Its 400 µm switch has about 10 Ω at ff, so the rail's RC is longer than a plate edge and only the decap carried the edge.
+The drawn header's main switch is 2400 µm, which gave 17.4 mV with no decap, and 6.3 pF of decap brings it to 15.5 mV (see Header in the design notes).
+
+Two wake cases in one run
+-------------------------
+
+The held-start case first ran as a second transient in the same deck, with alterparam and reset, and then as a second column with its own cosimulated sequencer.
+Both stopped with "mismatched XSPICE/co-simulator input counts: 11/0", because d_cosim loads its Icarus model once per ngspice run.
+The second case also ran with its sources inside .if and .else, which ngspice refused once the kit's libraries were included ("Undefined parameter" for the resistor and capacitor parameters).
+The bench now runs the second case on a second column whose sequencer is the synthesized netlist in kit cells.
+
+Held start missed at 1.62 V
+---------------------------
+
+With pd released 0.5 ns before a falling clock edge and start dropped half a period after the expected E0, the held-start column returned no code at ss, sf and fs (``signoff sim`` wake runs on 2026-12-20 at commit 8ac3819).
+At 1.62 V the pd_hold flops took the release one edge later, which the specification allows, so pd_hold fell 12.5 ns after pd and start was already low when the sequencer woke.
+pd is now released 1 ns before the edge, start is held through the edge after, and the measurement accepts a done one period later for a held start.
+
+Header layout spacing
+---------------------
+
+The first draw of the header failed Magic's and KLayout's DRC in three places.
+The decap's vss bar was 3.3 µm tall, so it counted as wide metal1 (met1.3b, 0.28 µm) beside its own tap connector, and it is now 2.9 µm tall.
+The row's metal3 tracks were 0.3 µm wide under 0.34 µm via2 landings, which left notches under the 0.3 µm spacing (met3.2), and the tracks are now as wide as the landings.
+Inside dfrtn_1 the D pin lies under the flop's own metal1 at 1.075 to 1.305 µm, so its landing sits below that wire.

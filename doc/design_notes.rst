@@ -22,8 +22,8 @@ The schematics in ``xschem/`` are the source, edited in xschem or as xschem text
 The comparator is drawn along its signal path (fg, inv1, x1, inv2, x2, the StrongARM latch, the SR latch and cmp), with the reset gate between fg and x1 and the strobe delay from clk to ck.
 Supplies are labels.
 
-The header's gate pull-up (MPG2) sits on vdd, not on vaon, so the header is fully off in power-down whatever the always-on rail does.
-With it on vaon, ff at 1.98 V and 85 C with vaon at 1.62 V drew 8.0 µA in power-down, because the 400 µm header saw 0.36 V of gate drive.
+The header's gate pull-ups (MPS and MPG2) sit on vdd, not on vaon, so the switches are fully off in power-down whatever the always-on rail does.
+With the first build's pull-up on vaon, ff at 1.98 V and 85 C with vaon at 1.62 V drew 8.0 µA in power-down, because its 400 µm header saw 0.36 V of gate drive.
 
 Core layout
 -----------
@@ -140,6 +140,128 @@ The drawn wiring slowed the comparator.
 x1 carries 9.6 fF of wiring and x2 4.6 fF in the same extraction, where the schematic had none, and the strobe chain's own wiring took its delay at ss from 0.85 ns to 1.64 ns (a scratch deck of the chain on the extracted netlist of commit edaff7c, not kept).
 The inv1 and inv2 units were widened from 0.9/2.7 µm to 1.1/3.3 µm and two strobe delay stages shortened from L = 0.5 µm to 0.15 µm to restore the margins (see the design failures).
 
+Header
+------
+
+The header (``xschem/pavic_header.sch``, drawn by ``layout/pavic_header.tcl``) connects vdd to the gated rail vddg through two high-threshold PMOS switches, carries the gated rail's decap, and holds the pd_hold flops on vaon.
+Its ports are those of the first build: vdd, vddg, pd, clk, pd_hold, vaon and vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Role
+   * - MHS
+     - pfet_01v8_hvt, 11 fingers of 10/0.15 µm
+     - small switch, starts the rail at about its saturation current
+   * - MHEAD
+     - pfet_01v8_hvt, 240 fingers of 10/0.15 µm
+     - main switch, about 1.5 Ω at ff
+   * - MPS, MNS
+     - 1/0.15 µm each
+     - small switch's gate driver, on vdd
+   * - MPG2
+     - 4/0.15 µm
+     - main gate pull-up, on vdd
+   * - MNW
+     - 6/1 µm
+     - main gate pull-down from pd falling
+   * - MNG2
+     - 4/0.15 µm
+     - main gate pull-down once pd_hold has fallen
+   * - MDECAP
+     - nfet_01v8, 20 fingers of 10/4 µm (6.3 pF)
+     - gated-rail decap
+   * - kit cells on vaon
+     - inv_2, and2_1, two dfrtn_1, inv_4
+     - pdb, clock gate, the two falling-edge pd_hold flops reset by pd, pd_hold driver
+
+Turn-on
+~~~~~~~
+
+When pd falls, pdb rises and the small switch's gate falls within 0.2 ns, so MHS charges the rail at about its saturation current.
+The main switch's gate is lowered by MNW alone, a long device whose current spreads least over the corners.
+It reaches the main switch's threshold 1.5 to 3 ns after pd, when the small switch has lifted the rail most of the way, and then falls against MHEAD's own gate-drain capacitance, which limits the current that the main switch adds.
+Once pd_hold has fallen, MNG2 pulls the gate to ground, so the main switch is fully on for every conversion.
+In power-down, MPS and MPG2 hold both gates at vdd, on vdd rather than vaon for the reason given under Leaf schematics.
+
+A limiter built from the kit's devices spreads over the corners as its devices do.
+One-device runs at Vgs = Vds = vdd of each corner (scratch decks on 2026-12-20, not kept) gave a saturation current ratio between ff and ss of 2.2 for pfet_01v8_hvt at L = 0.15 µm, 1.6 for nfet_01v8 at L = 0.15 µm and 1.33 at L = 1 µm, which is why the main gate's pull-down is long.
+The small switch sets the peak at every corner, and it was sized for a peak well under 20 mA at ff so that ss still settles within 1% in about 4 ns, ahead of pd_hold's earliest fall at 6.25 ns.
+
+Decap
+~~~~~
+
+The gated rail's droop is set by the main switch's resistance more than by the decap, because a plate edge lasts longer than the rail's RC.
+On scratch copies of the wake bench on the schematic (2026-12-20), the first build's 400 µm switch with 38 pF drooped 24.6 mV at ff when the plates returned at the end of the count-15 conversion, and 93 mV with no decap.
+With a 2400 µm switch the same edge drooped 17.4 mV with no decap, 15.5 mV with 6.3 pF and 14.4 mV with 12.6 pF.
+The decap is 6.3 pF, which keeps 4 mV of margin at ff and adds about 0.3 ns to the wake at ss.
+A larger decap would only slow the wake, and the plan's other option, a decap on the vdd side that stays charged through power-down, can't be shown by a bench whose vdd is an ideal source.
+With the loads' own 3.1 pF the rail then needs about 13 pF per volt, against 30 to 32 pF for the first build.
+
+Figures
+~~~~~~~
+
+The wake bench runs two columns, each from a long power-down with vddg and fg at 0 V: one with pd falling 1.5 ns before a falling clock edge and start 10 ns later, and one with pd falling 1 ns before that edge and start already high, so that the conversion begins on the first rising edge after pd_hold falls.
+The second column's sequencer runs as kit cells in transistors on its own gated rail, because d_cosim loads only one instance per run, and its vdd current therefore includes the sequencer's.
+The bench prints the peak vdd current over 10 ns from pd falling (wake.peak_vdd_ma), the time after which vddg stays within 1% of vdd (wake.vddg_settle_ns) and the lowest gated rail from each E0 until its code is read (wake.vddg_min_v), each the worst of the two columns.
+The convert, transfer, fast, power and pdwrite benches print the same lowest gated rail over their conversions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak from vdd (mA)
+     - Within 1% after (ns)
+     - Droop, wake (mV)
+     - Droop, convert (mV)
+     - Header alone in power-down (nA)
+   * - tt
+     - TT_PEAK
+     - TT_SETTLE
+     - TT_DROOP
+     - not run
+     - TT_HDR
+   * - ss
+     - SS_PEAK
+     - SS_SETTLE
+     - SS_DROOP
+     - SS_CONV
+     - SS_HDR
+   * - ff
+     - FF_PEAK
+     - FF_SETTLE
+     - FF_DROOP
+     - FF_CONV
+     - FF_HDR
+   * - sf
+     - SF_PEAK
+     - SF_SETTLE
+     - SF_DROOP
+     - not run
+     - not run
+   * - fs
+     - FS_PEAK
+     - FS_SETTLE
+     - FS_DROOP
+     - not run
+     - not run
+
+RUNS_TEXT
+
+Layout
+~~~~~~
+
+The header is 135.0 × 30.6 µm (4131 µm², ``make layout`` at commit LAYOUT_COMMIT).
+The pd_hold row of kit cells lies along the bottom on vaon, with a tap cell at each end, and its metal3 tracks carry pd and clk in from the left edge and pd_hold out at the right.
+Above it a substrate tap runs under the NMOS band: the three NMOS gate drivers at the left and the decap under the main switch, its stripes joined by one metal1 bar to vss and its gates by another to vddg.
+The PMOS band on top shares one n-well on vdd with a tap strip along its top edge, 14.6 µm from the row's vaon n-well (the kit's n-well spacing is 1.27 µm).
+It holds the small switch at the left, the two PMOS gate drivers, and the main switch.
+Each switch is drawn as one multi-finger device whose sources carry metal1 on the upper part of their stripes and drains on the lower part, so a metal1 bar joins every source and another every drain, each under a metal2 strap with a row of vias.
+The vdd strap (port vdd) covers the sources and the well tap, the main switch's drain strap is port vddg and reaches the decap's gate bar through five metal2 drops, and the small switch's drain strap joins it on metal3.
+Wire resistance is not extracted, so the 115 µm straps are shown as capacitance only.
+
 Crossed corners
 ---------------
 
@@ -242,7 +364,7 @@ The offset bench with 30 samples at tt, vdd 1.62 V and vaon 1.98 V was not run, 
 One more crossing failed: ff at 1.98 V and 85 C with vaon at 1.62 V drew 8.0 µA in power-down, because the header's gate pull-up ran on vaon (see the design failures).
 After the fix the same case draws 8.5 nA in the CI run of 2026-12-20 at 04:29 UTC (.ci/run on a clean clone of commit 0a4fd29), and it is kept as the project row pd_current_vaon_low.
 With vdd at 1.62 V and vaon at 1.98 V, ff and 85 C draw 119 nA, mostly from vaon, through the high-threshold PMOS gates on vaon that receive pd and clk at vdd level. That case meets its limit with 40% to spare and was not changed.
-The wake bench prints the peak current drawn from vdd while the gated rail charges: 25.9 mA (ss) to 56.3 mA (ff) at the locked corners, and up to 56.3 mA in the crossed cases.
+With the first build's header, the wake bench read a peak current from vdd of 25.9 mA (ss) to 56.3 mA (ff) at the locked corners, and up to 56.3 mA in the crossed cases (see Header for the drawn one).
 
 Block figures
 -------------
@@ -298,7 +420,8 @@ The Miller term exceeds the 3% that the plan set for it.
 With L = 0.15 µm devices, the gm needed for a 1 ns reset at ss brings Cgd1 with it, and A1 is 11 to 14.
 The term is part of C_TOT, so it lowers the step without making it wrong, and the model is to take C_TOT from a block run with the reset open.
 
-Other block figures: the gated rail wakes within 1% in 4.0 ns at ss and 3.7 ns at sf; a plate edge droops it by 16.3 mV at worst (ff); the header leaks 2.3 nA alone at ff and one bitcell 0.045 nA; a bitcell writes in 0.28 ns at fs; the strobe follows the falling clock edge by 0.54 ns at tt and 0.81 ns at ss.
+Other block figures: with the first build's header the gated rail woke within 1% in 4.0 ns at ss and 3.7 ns at sf, a plate edge drooped it by 16.3 mV at worst (ff) and the header leaked 2.3 nA alone at ff (see Header for the drawn one).
+One bitcell leaks 0.045 nA, a bitcell writes in 0.28 ns at fs, and the strobe follows the falling clock edge by 0.54 ns at tt and 0.81 ns at ss.
 
 Skewed corners
 --------------
