@@ -1,5 +1,8 @@
 * PAVIC power-down bench, clock running
 .option num_threads=1
+* Tighten reltol, because the clock moves vddg by about 12 mV at each edge through the column's
+* clock loads, and at the default tolerance the average at ff read -12 nA where 1e-4 gives +13 nA
+.option reltol=1e-4
 .include spice/pavic_column.spice
 .include benches/column_alone.spice
 .include tests/cases/stimulus_powerdown.spice
