@@ -237,6 +237,15 @@ proc draw_header {} {
     hb metal2 12.635 13.35 17.845 13.65
     via1 17.715 13.5
 
+    # Hold vddg at vss in power-down: pd from the row to the gate, the drain up to the small switch's drain strap
+    hfet mpd sky130_fd_pr__nfet_01v8 1 0.15 1 2.5 5.5 {topc 1 botc 0}
+    hb metal1 2.53 [expr {$tap_low - 0.2}] 2.76 5.7
+    hb metal2 0.6 2.4 0.86 6.905
+    via1 0.73 6.905
+    hb metal1 0.6 6.79 3.01 7.02
+    via1 3.085 6.2
+    hb metal2 2.955 6.2 3.215 [expr {$py + 1.0}]
+
     # Bring q2 up from the row to the strong pull-down
     hb metal2 14.27 1.7 14.53 10.36
     via1 14.4 10.2

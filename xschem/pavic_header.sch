@@ -119,6 +119,14 @@ N 720 100 920 100 {lab=vddg}
 N 920 100 960 100 {lab=vddg}
 N 960 100 1100 100 {lab=vddg}
 C {devices/lab_pin.sym} 1100 100 0 1 {name=l14 lab=vddg}
+N 1100 100 1220 100 {lab=vddg}
+N 1220 100 1220 220 {lab=vddg}
+T {W=1: holds vddg at vss in power-down, where the clock's kick through the column} 1260 180 0 0 0.2 0.2 {}
+T {would otherwise pump the floating rail; off as soon as pd falls, ahead of the switches} 1260 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=MPD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 250 0 0 {name=l16 lab=pd}
+N 1220 250 1220 280 {lab=vss}
+C {devices/lab_pin.sym} 1220 280 3 0 {name=l17 lab=vss}
 T {20 x 0.315 pF on vddg: with the wide switch the rail droops at most 16 mV at ff,} 1060 340 0 0 0.2 0.2 {}
 T {and more decap would only slow the wake} 1060 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=MDECAP W=10 L=4 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
