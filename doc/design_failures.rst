@@ -276,3 +276,11 @@ The first draw of the header failed Magic's and KLayout's DRC in three places.
 The decap's vss bar was 3.3 µm tall, so it counted as wide metal1 (met1.3b, 0.28 µm) beside its own tap connector, and it is now 2.9 µm tall.
 The row's metal3 tracks were 0.3 µm wide under 0.34 µm via2 landings, which left notches under the 0.3 µm spacing (met3.2), and the tracks are now as wide as the landings.
 Inside dfrtn_1 the D pin lies under the flop's own metal1 at 1.075 to 1.305 µm, so its landing sits below that wire.
+
+Negative power-down current
+---------------------------
+
+With the drawn header and its 6.3 pF decap, the power-down bench at ff read -12.2 nA, and -12.3 nA with vaon at 1.62 V (``signoff sim`` runs on 2026-12-20 at commit c665583).
+The clock, which runs in power-down, kicked the floating gated rail by about 12 mV at each edge through the column's clock loads, where the first build's 38 pF had held it to about 2 mV.
+At ngspice's default reltol the integration left a net current of several tens of nA at the header's vddg pin in the 100 ns average, and a scratch copy with reltol = 1e-4 gave +13.1 nA.
+The power-down bench now runs with reltol = 1e-4, and a small NMOS on pd (MPD) holds vddg at vss in power-down, so the rail no longer drifts while the current is averaged.

@@ -173,6 +173,9 @@ Its ports are those of the first build: vdd, vddg, pd, clk, pd_hold, vaon and vs
    * - MDECAP
      - nfet_01v8, 20 fingers of 10/4 µm (6.3 pF)
      - gated-rail decap
+   * - MPD
+     - 1/0.15 µm
+     - holds vddg at vss while pd is high
    * - kit cells on vaon
      - inv_2, and2_1, two dfrtn_1, inv_4
      - pdb, clock gate, the two falling-edge pd_hold flops reset by pd, pd_hold driver
@@ -184,7 +187,9 @@ When pd falls, pdb rises and the small switch's gate falls within 0.2 ns, so MHS
 The main switch's gate is lowered by MNW alone, a long device whose current spreads least over the corners.
 It reaches the main switch's threshold 1.5 to 3 ns after pd, when the small switch has lifted the rail most of the way, and then falls against MHEAD's own gate-drain capacitance, which limits the current that the main switch adds.
 Once pd_hold has fallen, MNG2 pulls the gate to ground, so the main switch is fully on for every conversion.
-In power-down, MPS and MPG2 hold both gates at vdd, on vdd rather than vaon for the reason given under Leaf schematics.
+In power-down, MPS and MPG2 hold both gates at vdd, on vdd rather than vaon for the reason given under Leaf schematics, and MPD holds vddg at vss.
+MPD is driven by pd itself, so it lets go of the rail before pdb rises at wake-up.
+Without it the clock, which keeps running in power-down, kicked the floating rail by about 12 mV at each edge through the column's clock loads and slowly pumped it up.
 
 A limiter built from the kit's devices spreads over the corners as its devices do.
 One-device runs at Vgs = Vds = vdd of each corner (scratch decks on 2026-12-20, not kept) gave a saturation current ratio between ff and ss of 2.2 for pfet_01v8_hvt at L = 0.15 µm, 1.6 for nfet_01v8 at L = 0.15 µm and 1.33 at L = 1 µm, which is why the main gate's pull-down is long.
@@ -255,7 +260,7 @@ Layout
 
 The header is 135.0 × 30.6 µm (4131 µm², ``make layout`` at commit LAYOUT_COMMIT).
 The pd_hold row of kit cells lies along the bottom on vaon, with a tap cell at each end, and its metal3 tracks carry pd and clk in from the left edge and pd_hold out at the right.
-Above it a substrate tap runs under the NMOS band: the three NMOS gate drivers at the left and the decap under the main switch, its stripes joined by one metal1 bar to vss and its gates by another to vddg.
+Above it a substrate tap runs under the NMOS band: the NMOS gate drivers and MPD at the left and the decap under the main switch, its stripes joined by one metal1 bar to vss and its gates by another to vddg.
 The PMOS band on top shares one n-well on vdd with a tap strip along its top edge, 14.6 µm from the row's vaon n-well (the kit's n-well spacing is 1.27 µm).
 It holds the small switch at the left, the two PMOS gate drivers, and the main switch.
 Each switch is drawn as one multi-finger device whose sources carry metal1 on the upper part of their stripes and drains on the lower part, so a metal1 bar joins every source and another every drain, each under a metal2 strap with a row of vias.
@@ -742,10 +747,10 @@ The harness feeds the sequencer from the gated rail through the 0 V source vsequ
      - 1
      - 314
    * - wake
-     - gated rail and fg at 0 V, pd falls 1.5 ns before a falling edge, start 10 ns later, count 15, peak vdd current printed
+     - two columns from a long power-down (gated rail and fg at 0 V), count 15: pd falls 1.5 ns before a falling edge with start 10 ns later, and pd falls 1 ns before it with start held high and the sequencer in kit cells; peak vdd current, settling and lowest gated rail printed
      - all five
      - 5
-     - up to 21
+     - up to WAKE_TIME
    * - powerdown
      - pd high, clk at 160 MHz, cells holding 0xC3A5, gated rail at 0 V, average from 100 to 200 ns
      - all five, and ff with vaon at 1.62 V
@@ -801,7 +806,7 @@ The earlier CI run of 2026-12-20 at 04:29 UTC (commit 0a4fd29) took 146 CPU-minu
 At commit 1e9f4cb on 2026-12-20 it gave no wrong code in the 33 conversions of any corner, with start to done at most 44.93 (tt), 45.03 (ss), 44.92 (ff), 44.96 (sf) and 44.99 ns (fs), and took about 5 minutes a corner.
 
 The column benches run with KLU, a 100 ps step cap and XSPICE's trtol restored to 7 (``[spice]`` in ``signoff/pavic.toml``).
-The power-down bench keeps a 20 ps cap, because its 100 ns average of a few nA read 18.5 nA at ff with 100 ps against 7.4 nA with 20 ps.
+The power-down bench keeps a 20 ps cap, because its 100 ns average of a few nA read 18.5 nA at ff with 100 ps against 7.4 nA with 20 ps, and it runs with reltol = 1e-4 (see the design failures).
 The core benches keep trapezoidal integration at 50 ps in the reset bench, and the offset bench uses gear at 50 ps with seven bisection passes.
 On the offset bench at ss with 30 mismatch samples, the worst error moved from 0.2402 to 0.2383 step with those two changes, and its CPU time over the five corners fell from 152 CPU-minutes (CI run of commit bd92ff5 on 2026-12-20, which took 30.3 minutes and 191 CPU-minutes in all) to 89.
 
