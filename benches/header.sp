@@ -1,6 +1,6 @@
 * PAVIC header bench, power-down current of the block alone with the clock running
 .option num_threads=1
-.option reltol=1e-4
+.option reltol=1e-5
 
 * Supplies of the block
 vvdd vdd 0 {vdd}

@@ -1,8 +1,8 @@
 * PAVIC power-down bench, clock running
 .option num_threads=1
-* Tighten reltol, because the clock moves vddg by about 12 mV at each edge through the column's
-* clock loads, and at the default tolerance the average at ff read -12 nA where 1e-4 gives +13 nA
-.option reltol=1e-4
+* Tighten reltol, because the clock kicks vddg by about 5 mV at each edge through the column's
+* clock loads, and at ff the average read -10 nA at 1e-4 and +20 nA at 1e-5, steady over the window
+.option reltol=1e-5
 .include spice/pavic_column.spice
 .include benches/column_alone.spice
 .include tests/cases/stimulus_powerdown.spice
