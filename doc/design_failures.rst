@@ -281,6 +281,6 @@ Negative power-down current
 ---------------------------
 
 With the drawn header and its 6.3 pF decap, the power-down bench at ff read -12.2 nA, and -12.3 nA with vaon at 1.62 V (``signoff sim`` runs on 2026-12-20 at commit c665583).
-The clock, which runs in power-down, kicked the floating gated rail by about 12 mV at each edge through the column's clock loads, where the first build's 38 pF had held it to about 2 mV.
-At ngspice's default reltol the integration left a net current of several tens of nA at the header's vddg pin in the 100 ns average, and a scratch copy with reltol = 1e-4 gave +13.1 nA.
-The power-down bench now runs with reltol = 1e-4, and a small NMOS on pd (MPD) holds vddg at vss in power-down, so the rail no longer drifts while the current is averaged.
+The clock, which runs in power-down, kicked the floating gated rail by about 12 mV at each edge through the column's clock loads, where the first build's 38 pF had held it to about 2 mV, and it slowly pumped the rail up.
+The average was then set by the integration error at the header's vddg pin: scratch copies read -10 nA with reltol = 1e-4 and MPD in place, -45 nA with gear, and +20.2 nA with reltol = 1e-5, the last steady over two windows and close to the header's own 17.5 nA plus the bitcells.
+A small NMOS on pd (MPD) now holds vddg at vss in power-down, which stops the drift and halves the kick, and the power-down benches run at reltol = 1e-5.

@@ -183,13 +183,13 @@ Its ports are those of the first build: vdd, vddg, pd, clk, pd_hold, vaon and vs
 Turn-on
 ~~~~~~~
 
-When pd falls, pdb rises and the small switch's gate falls within 0.2 ns, so MHS charges the rail at about its saturation current.
+When pd falls, pdb rises and the small switch's gate falls within 1 ns of pd at ss, so MHS charges the rail at about its saturation current.
 The main switch's gate is lowered by MNW alone, a long device whose current spreads least over the corners.
-It reaches the main switch's threshold 1.5 to 3 ns after pd, when the small switch has lifted the rail most of the way, and then falls against MHEAD's own gate-drain capacitance, which limits the current that the main switch adds.
+It reaches the main switch's threshold about 1.5 ns (ff) to 3.5 ns (ss) after pd, when the small switch has lifted the rail most of the way, and then falls against MHEAD's own gate-drain capacitance, which limits the current that the main switch adds.
 Once pd_hold has fallen, MNG2 pulls the gate to ground, so the main switch is fully on for every conversion.
 In power-down, MPS and MPG2 hold both gates at vdd, on vdd rather than vaon for the reason given under Leaf schematics, and MPD holds vddg at vss.
 MPD is driven by pd itself, so it lets go of the rail before pdb rises at wake-up.
-Without it the clock, which keeps running in power-down, kicked the floating rail by about 12 mV at each edge through the column's clock loads and slowly pumped it up.
+Without it the clock, which keeps running in power-down, kicked the floating rail by about 12 mV at each edge through the column's clock loads and slowly pumped it up, and with it the kick is about 5 mV.
 
 A limiter built from the kit's devices spreads over the corners as its devices do.
 One-device runs at Vgs = Vds = vdd of each corner (scratch decks on 2026-12-20, not kept) gave a saturation current ratio between ff and ss of 2.2 for pfet_01v8_hvt at L = 0.15 µm, 1.6 for nfet_01v8 at L = 0.15 µm and 1.33 at L = 1 µm, which is why the main gate's pull-down is long.
@@ -806,7 +806,7 @@ The earlier CI run of 2026-12-20 at 04:29 UTC (commit 0a4fd29) took 146 CPU-minu
 At commit 1e9f4cb on 2026-12-20 it gave no wrong code in the 33 conversions of any corner, with start to done at most 44.93 (tt), 45.03 (ss), 44.92 (ff), 44.96 (sf) and 44.99 ns (fs), and took about 5 minutes a corner.
 
 The column benches run with KLU, a 100 ps step cap and XSPICE's trtol restored to 7 (``[spice]`` in ``signoff/pavic.toml``).
-The power-down bench keeps a 20 ps cap, because its 100 ns average of a few nA read 18.5 nA at ff with 100 ps against 7.4 nA with 20 ps, and it runs with reltol = 1e-4 (see the design failures).
+The power-down bench keeps a 20 ps cap, because its 100 ns average of a few nA read 18.5 nA at ff with 100 ps against 7.4 nA with 20 ps, and it runs with reltol = 1e-5 (see the design failures).
 The core benches keep trapezoidal integration at 50 ps in the reset bench, and the offset bench uses gear at 50 ps with seven bisection passes.
 On the offset bench at ss with 30 mismatch samples, the worst error moved from 0.2402 to 0.2383 step with those two changes, and its CPU time over the five corners fell from 152 CPU-minutes (CI run of commit bd92ff5 on 2026-12-20, which took 30.3 minutes and 191 CPU-minutes in all) to 89.
 

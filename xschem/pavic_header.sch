@@ -52,7 +52,7 @@ C {devices/lab_wire.sym} -400 -200 0 0 {name=l5 lab=q2}
 N -260 -200 -150 -200 {lab=pd_hold}
 N -630 0 160 0 {lab=pdb}
 T {Switch gate drivers on vdd, so both gates reach their source in power-down when vaon is below vdd} 100 -460 0 0 0.3 0.3 {}
-T {W=1: lowers the small switch's 0.2 pF gate within 0.2 ns} 240 -400 0 0 0.2 0.2 {}
+T {W=1: moves the small switch's 0.2 pF gate within 0.3 ns} 240 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -300 0 0 {name=MPS W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -330 1 0 {name=l6 lab=vdd}
 N 220 -300 220 -330 {lab=vdd}
@@ -97,7 +97,7 @@ N 340 260 380 260 {lab=q2}
 N 420 180 640 180 {lab=hgate}
 T {Header switches, vdd to vddg} 660 -460 0 0 0.3 0.3 {}
 T {110 um hvt starts the rail: its saturation current sets the peak from vdd} 560 -400 0 0 0.2 0.2 {}
-T {(under 9 mA at ff), and it lifts vddg within 1% in 4 ns at ss} 560 -380 0 0 0.2 0.2 {}
+T {(14.4 mA at ff, extracted), and it lifts vddg within 1% in 4.2 ns at ss} 560 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 0 0 0 {name=MHS W=10 L=0.15 nf=1 mult=11 model=pfet_01v8_hvt spiceprefix=X}
 N 600 -240 600 0 {lab=sgate}
 N 600 0 680 0 {lab=sgate}
