@@ -203,7 +203,7 @@ On scratch copies of the wake bench on the schematic (2026-12-20), the first bui
 With a 2400 µm switch the same edge drooped 17.4 mV with no decap, 15.5 mV with 6.3 pF and 14.4 mV with 12.6 pF.
 The decap is 6.3 pF, which keeps 4 mV of margin at ff and adds about 0.3 ns to the wake at ss.
 A larger decap would only slow the wake, and the plan's other option, a decap on the vdd side that stays charged through power-down, can't be shown by a bench whose vdd is an ideal source.
-With the loads' own 3.1 pF the rail then needs about 13 pF per volt, against 30 to 32 pF for the first build.
+With the loads' own 3.1 pF the rail then takes about 9 pF per volt, against 30 to 32 pF for the first build (charge from vdd over the wake in the same scratch runs).
 
 Figures
 ~~~~~~~
@@ -223,42 +223,50 @@ The convert, transfer, fast, power and pdwrite benches print the same lowest gat
      - Droop, convert (mV)
      - Header alone in power-down (nA)
    * - tt
-     - TT_PEAK
-     - TT_SETTLE
-     - TT_DROOP
+     - 11.3
+     - 3.17
+     - 10.4
      - not run
-     - TT_HDR
+     - 0.22
    * - ss
-     - SS_PEAK
-     - SS_SETTLE
-     - SS_DROOP
-     - SS_CONV
-     - SS_HDR
+     - 6.7
+     - 4.15
+     - 8.5
+     - 8.6
+     - 0.52
    * - ff
-     - FF_PEAK
-     - FF_SETTLE
-     - FF_DROOP
-     - FF_CONV
-     - FF_HDR
+     - 14.4
+     - 2.91
+     - 12.7
+     - 12.4
+     - 15.6
    * - sf
-     - SF_PEAK
-     - SF_SETTLE
-     - SF_DROOP
+     - 7.6
+     - 3.93
+     - 9.6
      - not run
      - not run
    * - fs
-     - FS_PEAK
-     - FS_SETTLE
-     - FS_DROOP
+     - 9.0
+     - 3.55
+     - 8.5
      - not run
      - not run
 
-RUNS_TEXT
+The wake figures come from ``signoff sim signoff/pavic.toml wake --corner ss,ff -j 2`` at commit 044212f and from the same command at tt, sf and fs at commit a31d97b, on 2026-12-20, with the header extracted; every run gave no wrong code in either column.
+The convert figures come from ``signoff sim signoff/pavic.toml convert --corner ss,ff -j 2`` at commit a31d97b, with no wrong code and start to done at 45.03 ns (ss) and 44.90 ns (ff).
+The header alone comes from ``signoff run signoff/pavic_header.toml -j 2`` at commit a31d97b, which ended in SIGNOFF PASS.
+The whole column in power-down (``signoff sim signoff/pavic.toml powerdown --corner ff -j 2``, commit a31d97b) draws 19.4 nA, and 18.5 nA with vaon at 1.62 V, with every stored node within 0.001% of its rail, and the pdwrite bench at tt (same commit) gave no wrong code.
+The droop is vdd minus wake.vddg_min_v or convert.vddg_min_v, and it is largest where the plates return at the end of a conversion.
+
+pd_hold falls 0.55 ns (ff) and 1.33 ns (ss) after the falling clock edge at the column's clk pin (scratch copies of the wake bench on the extracted header, 2026-12-20), where the first build's flops took 0.31 and 0.65 ns in their schematic.
+The kit's own netlists of its cells carry no junction areas, and the extracted flops switch about twice as slowly: the same path in the header's schematic takes 0.78 ns at ss.
+The release still comes 1.8 ns ahead of the next rising edge at 160 MHz, but the sequencer's input constraint for pd_hold (0.3 to 0.7 ns, see Sequencer flow) no longer covers ss.
 
 Layout
 ~~~~~~
 
-The header is 135.0 × 30.6 µm (4131 µm², ``make layout`` at commit LAYOUT_COMMIT).
+The header is 135.0 × 30.6 µm (4131 µm², ``make layout`` at commit 044212f).
 The pd_hold row of kit cells lies along the bottom on vaon, with a tap cell at each end, and its metal3 tracks carry pd and clk in from the left edge and pd_hold out at the right.
 Above it a substrate tap runs under the NMOS band: the NMOS gate drivers and MPD at the left and the decap under the main switch, its stripes joined by one metal1 bar to vss and its gates by another to vddg.
 The PMOS band on top shares one n-well on vdd with a tap strip along its top edge, 14.6 µm from the row's vaon n-well (the kit's n-well spacing is 1.27 µm).
@@ -607,7 +615,7 @@ The scratch runs are ``signoff sim`` runs of copies of the column benches on 202
    * - pd_hold
      - falling edge
      - 0.3 to 0.7
-     - The header's flops release it 0.31 ns (ff) and 0.65 ns (ss) after a falling edge (wake bench copies). Its release is checked for recovery and removal. Its rise, while pd is high and the outputs are isolated, is not timed.
+     - The first build's flops released it 0.31 ns (ff) and 0.65 ns (ss) after a falling edge (wake bench copies), and the drawn header's release it 0.55 and 1.33 ns after (see Header). Its release is checked for recovery and removal. Its rise, while pd is high and the outputs are isolated, is not timed.
    * - ctl
      - either edge
      - within 1.25
@@ -750,12 +758,12 @@ The harness feeds the sequencer from the gated rail through the 0 V source vsequ
      - two columns from a long power-down (gated rail and fg at 0 V), count 15: pd falls 1.5 ns before a falling edge with start 10 ns later, and pd falls 1 ns before it with start held high and the sequencer in kit cells; peak vdd current, settling and lowest gated rail printed
      - all five
      - 5
-     - up to WAKE_TIME
+     - up to 230
    * - powerdown
      - pd high, clk at 160 MHz, cells holding 0xC3A5, gated rail at 0 V, average from 100 to 200 ns
      - all five, and ff with vaon at 1.62 V
      - 6
-     - up to 116
+     - up to 330
    * - offset
      - core alone, test plate bisected in seven passes after a low and after a high decision
      - all five, 30 samples each
@@ -798,6 +806,7 @@ The harness feeds the sequencer from the gated rail through the 0 V source vsequ
      - 107
 
 The times are from the CI run of 2026-12-20 at 09:23 UTC (.ci/run on a clean clone of commit 8f0ba72), with eight runs sharing eight cores, taken from the files that each run wrote in the build tree (from its first to its last).
+The wake and powerdown times are from the ``signoff sim`` runs of commit a31d97b named under Header, two runs sharing two cores, with the header extracted and, in the wake bench, the second column's sequencer in transistors.
 The whole of .ci/run took 18.8 minutes and 99 CPU-minutes, including the planted faults (50 s for the three of the column's configuration) and the drawn core's checks.
 The offset bench takes 56 of those CPU-minutes and the power bench is the longest single run.
 The earlier CI run of 2026-12-20 at 04:29 UTC (commit 0a4fd29) took 146 CPU-minutes for fewer benches, with the offset bench at 89 CPU-minutes, so the host's speed varies between runs by about a third.
