@@ -201,7 +201,7 @@ Decap
 The gated rail's droop is set by the main switch's resistance more than by the decap, because a plate edge lasts longer than the rail's RC.
 On scratch copies of the wake bench on the schematic (2026-12-20), the first build's 400 µm switch with 38 pF drooped 24.6 mV at ff when the plates returned at the end of the count-15 conversion, and 93 mV with no decap.
 With a 2400 µm switch the same edge drooped 17.4 mV with no decap, 15.5 mV with 6.3 pF and 14.4 mV with 12.6 pF.
-The decap is 6.3 pF, which keeps 4 mV of margin at ff and adds about 0.3 ns to the wake at ss.
+The decap is 6.3 pF, and in the drawn header the worst droop is 12.7 mV at ff (table below).
 A larger decap would only slow the wake, and the plan's other option, a decap on the vdd side that stays charged through power-down, can't be shown by a bench whose vdd is an ideal source.
 With the loads' own 3.1 pF the rail then takes about 9 pF per volt, against 30 to 32 pF for the first build (charge from vdd over the wake in the same scratch runs).
 
@@ -255,7 +255,7 @@ The convert, transfer, fast, power and pdwrite benches print the same lowest gat
 
 The wake figures come from ``signoff sim signoff/pavic.toml wake --corner ss,ff -j 2`` at commit 044212f and from the same command at tt, sf and fs at commit a31d97b, on 2026-12-20, with the header extracted; every run gave no wrong code in either column.
 The convert figures come from ``signoff sim signoff/pavic.toml convert --corner ss,ff -j 2`` at commit a31d97b, with no wrong code and start to done at 45.03 ns (ss) and 44.90 ns (ff).
-The header alone comes from ``signoff run signoff/pavic_header.toml -j 2`` at commit a31d97b, which ended in SIGNOFF PASS.
+The header-alone figures come from ``signoff run signoff/pavic_header.toml -j 2`` at commit a31d97b, which ended in SIGNOFF PASS.
 The whole column in power-down (``signoff sim signoff/pavic.toml powerdown --corner ff -j 2``, commit a31d97b) draws 19.4 nA, and 18.5 nA with vaon at 1.62 V, with every stored node within 0.001% of its rail, and the pdwrite bench at tt (same commit) gave no wrong code.
 The droop is vdd minus wake.vddg_min_v or convert.vddg_min_v, and it is largest where the plates return at the end of a conversion.
 
