@@ -262,3 +262,42 @@ Opening the reset at 3.75 ns, one clock period earlier than at 10 ns, would have
 On a scratch copy of the deck at commit af0e62a it moved the error after a low decision of ss sample 10 from 0.240 to 0.208 step, while the error after a high decision moved by less than 0.001 step.
 With the shorter lead the latch meets the reset's opening in the state of the operating point, not after a decision taken with the reset closed, and the trial after a low decision depends on that state.
 The bench keeps the 10 ns lead, so each trial still starts one full clock period after a decision with the reset closed.
+
+Gated rail drooping past 20 mV
+------------------------------
+
+The plan expected a smaller decap to hold the droop, but the first build's header already drooped the rail by 24.6 mV at ff with 38 pF, where the plates return at the end of a count-15 conversion, and by 93 mV with the decap removed (scratch copies of the wake bench on 2026-12-20).
+Its 400 µm switch has about 10 Ω at ff, so the rail's RC is longer than a plate edge and only the decap carried the edge.
+The drawn header's main switch is 2400 µm, which gave 17.4 mV with no decap, and 6.3 pF of decap brings it to 15.5 mV (see Header in the design notes).
+
+Two wake cases in one run
+-------------------------
+
+The held-start case first ran as a second transient in the same deck, with alterparam and reset, and then as a second column with its own cosimulated sequencer.
+Both stopped with "mismatched XSPICE/co-simulator input counts: 11/0", because d_cosim loads its Icarus model once per ngspice run.
+The second case also ran with its sources inside .if and .else, which ngspice refused once the kit's libraries were included ("Undefined parameter" for the resistor and capacitor parameters).
+A second column whose sequencer was the synthesized netlist in kit cells then worked, but each wake run took about 225 s against 21 s, and the planted fault that reruns the wake bench at every corner took as long again.
+The held start now runs in a bench of its own (wakeheld), with its own cosimulated sequencer, and has its own rows.
+
+Held start missed at 1.62 V
+---------------------------
+
+With pd released 0.5 ns before a falling clock edge and start dropped half a period after the expected E0, the held-start column returned no code at ss, sf and fs (``signoff sim`` wake runs on 2026-12-20 at commit 8ac3819).
+At 1.62 V the pd_hold flops took the release one edge later, which the specification allows, so pd_hold fell 12.5 ns after pd and start was already low when the sequencer woke.
+pd is now released 1 ns before the edge, start is held through the edge after, and the measurement accepts a done one period later for a held start.
+
+Header layout spacing
+---------------------
+
+The first draw of the header failed Magic's and KLayout's DRC in three places.
+The decap's vss bar was 3.3 µm tall, so it counted as wide metal1 (met1.3b, 0.28 µm) beside its own tap connector, and it is now 2.9 µm tall.
+The row's metal3 tracks were 0.3 µm wide under 0.34 µm via2 landings, which left notches under the 0.3 µm spacing (met3.2), and the tracks are now as wide as the landings.
+Inside dfrtn_1 the D pin lies under the flop's own metal1 at 1.075 to 1.305 µm, so its landing sits below that wire.
+
+Negative power-down current
+---------------------------
+
+With the drawn header and its 6.3 pF decap, the power-down bench at ff read -12.2 nA, and -12.3 nA with vaon at 1.62 V (``signoff sim`` runs on 2026-12-20 at commit c665583).
+The clock, which runs in power-down, kicked the floating gated rail by about 12 mV at each edge through the column's clock loads, where the first build's 38 pF had held it to about 2 mV, and it slowly pumped the rail up.
+The average was then set by the integration error at the header's vddg pin: scratch copies read -10 nA with reltol = 1e-4 and MPD in place, -45 nA with gear, and +20.2 nA with reltol = 1e-5, the last steady over two windows and close to the header's own 17.5 nA plus the bitcells.
+A small NMOS on pd (MPD) now holds vddg at vss in power-down, which stops the drift and halves the kick, and the power-down benches run at reltol = 1e-5.
