@@ -14,9 +14,9 @@ SCRATCH_HOME := $(abspath $(BUILD)/xschem_home)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout stimuli check-stimuli unit signoff pending test codes device-drive transfer-corners plots clean
+.PHONY: all netlists layout extracted stimuli check-stimuli unit signoff pending test codes device-drive transfer-corners plots clean
 
-all: netlists rtl layout
+all: netlists rtl layout extracted
 
 netlists: $(LEAVES:%=$(NETLIST)/%.spice)
 
@@ -37,6 +37,14 @@ $(LAYOUT)/%.gds: layout/%.tcl
 	    || { tail -20 $(LAYOUT)/$*/$*.log; exit 1; }
 	@test -s $@ || { echo "no layout written for $*"; exit 1; }
 	@tail -1 $(LAYOUT)/$*/$*.log
+
+# Extract the header with signoff and merge its identical switch fingers, for the column benches
+# whose run time the header's 251 separate fingers would otherwise set
+extracted: $(BUILD)/extracted/pavic_header_merged.spice
+
+$(BUILD)/extracted/pavic_header_merged.spice: $(LAYOUT)/pavic_header.gds $(NETLIST)/pavic_header.spice benches/merge_parallel.py
+	signoff extract signoff/pavic_header.toml pavic_header
+	$(PYTHON) benches/merge_parallel.py $(BUILD)/extracted/pavic_header.spice $@
 
 # Rewrite the committed bench stimuli
 stimuli:

@@ -381,7 +381,9 @@ The droop is vdd minus wake.vddg_min_v or convert.vddg_min_v, and it is largest 
 
 pd_hold falls 0.55 ns (ff) and 1.33 ns (ss) after the falling clock edge at the column's clk pin (scratch copies of the wake bench on the extracted header, 2026-12-20), where the first build's flops took 0.31 and 0.65 ns in their schematic.
 The kit's own netlists of its cells carry no junction areas, and the extracted flops switch about twice as slowly: the same path in the header's schematic takes 0.78 ns at ss.
-The release still comes 1.8 ns ahead of the next rising edge at 160 MHz, but the sequencer's input constraint for pd_hold (0.3 to 0.7 ns, see Sequencer flow) no longer covers ss.
+The release still comes 1.8 ns ahead of the next rising edge at 160 MHz, and the sequencer's input constraint for pd_hold now spans 0.3 to 1.35 ns (see Sequencer flow).
+The recovery checks of that release keep 0.73 ns of slack at the flow's slow corner.
+With 1.4 ns the flow missed setup by 19 ps on an unrelated path, the ctl3 output against its 1.25 ns limit, because the changed constraint moved the timing-driven placement (flow bench runs at commit 7024b47 with the edited constraint, 2026-12-20), and 1.35 ns closes with 6 ps.
 
 Layout
 ~~~~~~
@@ -734,8 +736,8 @@ The scratch runs are ``signoff sim`` runs of copies of the column benches on 202
      - 0.67 ns at the earliest (wake bench copy at ff), and up to 2.133 ns during the trials in the fast bench copy at ss with ctl 1.25 ns late (table below).
    * - pd_hold
      - falling edge
-     - 0.3 to 0.7
-     - The first build's flops released it 0.31 ns (ff) and 0.65 ns (ss) after a falling edge (wake bench copies), and the drawn header's release it 0.55 and 1.33 ns after (see Header). Its release is checked for recovery and removal. Its rise, while pd is high and the outputs are isolated, is not timed.
+     - 0.3 to 1.35
+     - The drawn header's flops release it 0.55 ns (ff) to 1.33 ns (ss) after a falling edge (see Header), and the first build's released it 0.31 to 0.65 ns after. Its release is checked for recovery and removal. Its rise, while pd is high and the outputs are isolated, is not timed.
    * - ctl
      - either edge
      - within 1.25
