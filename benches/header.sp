@@ -1,6 +1,5 @@
 * PAVIC header bench, power-down current of the block alone with the clock running
 .option num_threads=1
-.option reltol=1e-5
 
 * Supplies of the block
 vvdd vdd 0 {vdd}
@@ -26,14 +25,27 @@ xiso3 pd_hold 0 0 0 vaon_load vaon_load iso3 sky130_fd_sc_hd__and2b_1
 xiso4 pd_hold 0 0 0 vaon_load vaon_load iso4 sky130_fd_sc_hd__and2b_1
 xiso5 pd_hold 0 0 0 vaon_load vaon_load iso5 sky130_fd_sc_hd__and2b_1
 
+* Charge drawn from each rail, 0.1 fC a volt
+* The clock kicks the block's nodes by mA-level currents at each edge, so the nA average must come
+* from the simulator's own integration, which conserves charge step by step.
+fqdd 0 qdd vvdd 1
+cqdd qdd 0 1e-16
+rqdd qdd 0 1e15
+fqaon 0 qaon vvaon 1
+cqaon qaon 0 1e-16
+rqaon qaon 0 1e15
+.ic v(qdd)=0 v(qaon)=0
+
 * Average both rails over 16 clock periods, once the start-up has passed
-.tran 10p 150n
+.tran 50p 150n
 .control
 run
-meas tran vdd_current avg i(vvdd) from=50n to=150n
-meas tran vaon_current avg i(vvaon) from=50n to=150n
+meas tran qdd_start find v(qdd) at=50n
+meas tran qdd_end find v(qdd) at=150n
+meas tran qaon_start find v(qaon) at=50n
+meas tran qaon_end find v(qaon) at=150n
 meas tran vddg_end find v(vddg) at=150n
-let pd_current_na = -(vdd_current + vaon_current) * 1e9
+let pd_current_na = -(qdd_end - qdd_start + qaon_end - qaon_start) * 1e-16 / 100e-9 * 1e9
 let vddg_mv = vddg_end * 1e3
 print pd_current_na vddg_mv
 .endc

@@ -17,6 +17,10 @@ DECAP_PF = 6.3
 SETTLED_SHARE = 0.99
 
 
+# Scale of the power-down bench's charge integrators, whose node reads each rail's charge
+COULOMBS_PER_VOLT = 1e-16
+
+
 class MeasureError(Exception):
     pass
 
@@ -227,7 +231,10 @@ def powerdown_figures(table, expected, vaon):
     """Supply current in power-down and the worst stored node's distance from its rail."""
     time = column(table, "time")
     t_from, t_to = (t * 1e-9 for t in expected["window_ns"])
-    supply = [-(i_vdd + i_vaon) for i_vdd, i_vaon in zip(column(table, "i(vvdd)"), column(table, "i(vvaon)"))]
+    drawn = 0.0
+    for name in ("v(qdd)", "v(qaon)"):
+        charge = column(table, name)
+        drawn -= (value_at(time, charge, t_to) - value_at(time, charge, t_from)) * COULOMBS_PER_VOLT
     distances = []
     for row, bit in enumerate(expected["weights"]):
         high, low = cell_nodes(row)[::1 if bit else -1]
@@ -235,7 +242,7 @@ def powerdown_figures(table, expected, vaon):
         distances.append(value_at(time, column(table, low), t_to) / vaon)
     vddg = column(table, "v(vddg)")
     drift = value_at(time, vddg, t_to) - value_at(time, vddg, t_from)
-    return {"current_na": average(time, supply, t_from, t_to) * 1e9,
+    return {"current_na": drawn / (t_to - t_from) * 1e9,
             "retention_pct": worst(distances) * 100,
             "vddg_mv": value_at(time, vddg, t_to) * 1e3,
             "decap_current_na": abs(DECAP_PF * 1e-12 * drift / (t_to - t_from)) * 1e9}

@@ -307,9 +307,10 @@ def powerdown_bench():
     line.initial.append(".ic v(vddg)=0 v(fg)=0")
     line.notes.append("current averaged from 100 ns to 200 ns, 16 clock periods")
     line.window_ns = (100.0, 200.0)
-    # Keep the 20 ps step cap, because at 100 ps the averaged nA-level current at ff read 18.5 nA
-    # against 7.4 nA
-    line.write_deck(205.0, weights, step_ps=20)
+    # Cap the step at 100 ps. The deck runs at reltol 1e-5, under which the average at ff moved by 1%
+    # against a 20 ps cap and the run took 2.5 times less, where at the default reltol 100 ps had read
+    # 18.5 nA against 7.4 nA.
+    line.write_deck(205.0, weights, step_ps=100)
 
 
 def waveform_bench():

@@ -300,4 +300,8 @@ Negative power-down current
 With the drawn header and its 6.3 pF decap, the power-down bench at ff read -12.2 nA, and -12.3 nA with vaon at 1.62 V (``signoff sim`` runs on 2026-12-20 at commit c665583).
 The clock, which runs in power-down, kicked the floating gated rail by about 12 mV at each edge through the column's clock loads, where the first build's 38 pF had held it to about 2 mV, and it slowly pumped the rail up.
 The average was then set by the integration error at the header's vddg pin: scratch copies read -10 nA with reltol = 1e-4 and MPD in place, -45 nA with gear, and +20.2 nA with reltol = 1e-5, the last steady over two windows and close to the header's own 17.5 nA plus the bitcells.
-A small NMOS on pd (MPD) now holds vddg at vss in power-down, which stops the drift and halves the kick, and the power-down benches run at reltol = 1e-5.
+A small NMOS on pd (MPD) now holds vddg at vss in power-down, which stops the drift and halves the kick.
+reltol = 1e-5 made each power-down run three to five times slower, and at tt, where the true current is about 1 nA, it still read -0.26 nA with a 100 ps step cap and +0.006 nA with 20 ps (scratch copies of the run at commit 3ffbf5a).
+The error lay in averaging the sampled supply current, whose mA-level kicks do not cancel exactly between samples, and not in the simulation.
+The power-down and header benches now integrate each rail's charge in the simulator itself, through a current-controlled source into a capacitor, so the kicks cancel step by step.
+At the default reltol and a 100 ps cap that read 18.69 nA at ff, where the sampled average gave -7.6 nA, and 1.28 nA at tt, with each half of the window within 0.05 nA of the whole; at reltol = 1e-5 it read 18.56 nA at ff.

@@ -250,14 +250,15 @@ def test_cell_nodes_name_both_banks():
 
 
 def test_powerdown_known_answer(tmp_path):
-    names = ["i(vvdd)", "i(vvaon)", "v(vddg)"]
+    names = ["v(qdd)", "v(qaon)", "v(vddg)"]
     weights = [1, 0] + [1] * 14
     for row in range(16):
         names += list(measure.cell_nodes(row))
     rows = []
     for i in range(301):
         t = i * 1e-9
-        row = [t, -120e-9, -30e-9, 0.05 + 1e-6 * i]
+        # 120 nA from vdd and 30 nA from vaon, read as falling charge nodes at 0.1 fC a volt
+        row = [t, -120e-9 * t / 1e-16, -30e-9 * t / 1e-16, 0.05 + 1e-6 * i]
         for r, bit in enumerate(weights):
             q, qb = (1.9, 0.01) if bit else (0.01, 1.98)
             if r == 1:
