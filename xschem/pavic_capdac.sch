@@ -4,185 +4,278 @@ K {}
 V {}
 S {}
 E {}
-T {PAVIC capacitor array} 0 -400 0 0 0.5 0.5 {}
-C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=bp0}
-C {devices/ipin.sym} -400 -270 0 0 {name=p2 lab=bp1}
-C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=bp2}
-C {devices/ipin.sym} -400 -210 0 0 {name=p4 lab=bp3}
-C {devices/ipin.sym} -400 -180 0 0 {name=p5 lab=bp4}
-C {devices/ipin.sym} -400 -150 0 0 {name=p6 lab=bp5}
-C {devices/ipin.sym} -400 -120 0 0 {name=p7 lab=bp6}
-C {devices/ipin.sym} -400 -90 0 0 {name=p8 lab=bp7}
-C {devices/ipin.sym} -400 -60 0 0 {name=p9 lab=bp8}
-C {devices/ipin.sym} -400 -30 0 0 {name=p10 lab=bp9}
-C {devices/ipin.sym} -400 0 0 0 {name=p11 lab=bp10}
-C {devices/ipin.sym} -400 30 0 0 {name=p12 lab=bp11}
-C {devices/ipin.sym} -400 60 0 0 {name=p13 lab=bp12}
-C {devices/ipin.sym} -400 90 0 0 {name=p14 lab=bp13}
-C {devices/ipin.sym} -400 120 0 0 {name=p15 lab=bp14}
-C {devices/ipin.sym} -400 150 0 0 {name=p16 lab=bp15}
-C {devices/ipin.sym} -400 180 0 0 {name=p17 lab=cb0}
-C {devices/ipin.sym} -400 210 0 0 {name=p18 lab=cb1}
-C {devices/ipin.sym} -400 240 0 0 {name=p19 lab=cb2}
-C {devices/ipin.sym} -400 270 0 0 {name=p20 lab=cb3}
-C {devices/ipin.sym} -400 300 0 0 {name=p21 lab=cb4}
-C {devices/ipin.sym} -400 330 0 0 {name=p22 lab=ob}
-C {devices/ipin.sym} -400 360 0 0 {name=p23 lab=rst}
-C {devices/iopin.sym} -400 390 0 0 {name=p24 lab=fg}
-C {devices/iopin.sym} -400 420 0 0 {name=p25 lab=vss}
-T {Row units, one per row} 0 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 -240 0 0 {name=Crow0 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 40 -270 0 1 {name=l1 lab=fg}
-C {devices/lab_pin.sym} 40 -210 0 1 {name=l2 lab=bp0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -240 0 0 {name=Crow1 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 120 -270 0 1 {name=l3 lab=fg}
-C {devices/lab_pin.sym} 120 -210 0 1 {name=l4 lab=bp1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -240 0 0 {name=Crow2 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -270 0 1 {name=l5 lab=fg}
-C {devices/lab_pin.sym} 200 -210 0 1 {name=l6 lab=bp2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -240 0 0 {name=Crow3 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 280 -270 0 1 {name=l7 lab=fg}
-C {devices/lab_pin.sym} 280 -210 0 1 {name=l8 lab=bp3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -240 0 0 {name=Crow4 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 360 -270 0 1 {name=l9 lab=fg}
-C {devices/lab_pin.sym} 360 -210 0 1 {name=l10 lab=bp4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -240 0 0 {name=Crow5 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 440 -270 0 1 {name=l11 lab=fg}
-C {devices/lab_pin.sym} 440 -210 0 1 {name=l12 lab=bp5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -240 0 0 {name=Crow6 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -270 0 1 {name=l13 lab=fg}
-C {devices/lab_pin.sym} 520 -210 0 1 {name=l14 lab=bp6}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -240 0 0 {name=Crow7 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -270 0 1 {name=l15 lab=fg}
-C {devices/lab_pin.sym} 600 -210 0 1 {name=l16 lab=bp7}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -240 0 0 {name=Crow8 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 680 -270 0 1 {name=l17 lab=fg}
-C {devices/lab_pin.sym} 680 -210 0 1 {name=l18 lab=bp8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -240 0 0 {name=Crow9 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 760 -270 0 1 {name=l19 lab=fg}
-C {devices/lab_pin.sym} 760 -210 0 1 {name=l20 lab=bp9}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -240 0 0 {name=Crow10 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 840 -270 0 1 {name=l21 lab=fg}
-C {devices/lab_pin.sym} 840 -210 0 1 {name=l22 lab=bp10}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -240 0 0 {name=Crow11 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -270 0 1 {name=l23 lab=fg}
-C {devices/lab_pin.sym} 920 -210 0 1 {name=l24 lab=bp11}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -240 0 0 {name=Crow12 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -270 0 1 {name=l25 lab=fg}
-C {devices/lab_pin.sym} 1000 -210 0 1 {name=l26 lab=bp12}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 -240 0 0 {name=Crow13 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 -270 0 1 {name=l27 lab=fg}
-C {devices/lab_pin.sym} 1080 -210 0 1 {name=l28 lab=bp13}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -240 0 0 {name=Crow14 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 -270 0 1 {name=l29 lab=fg}
-C {devices/lab_pin.sym} 1160 -210 0 1 {name=l30 lab=bp14}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -240 0 0 {name=Crow15 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 -270 0 1 {name=l31 lab=fg}
-C {devices/lab_pin.sym} 1240 -210 0 1 {name=l32 lab=bp15}
-T {Control units 1, 2, 4, 8 and 16 on cb0 to cb4, each unit its own instance for mismatch} 0 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 -40 0 0 {name=Cctl0_0 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 40 -70 0 1 {name=l33 lab=fg}
-C {devices/lab_pin.sym} 40 -10 0 1 {name=l34 lab=cb0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -40 0 0 {name=Cctl1_0 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 120 -70 0 1 {name=l35 lab=fg}
-C {devices/lab_pin.sym} 120 -10 0 1 {name=l36 lab=cb1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -40 0 0 {name=Cctl1_1 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -70 0 1 {name=l37 lab=fg}
-C {devices/lab_pin.sym} 200 -10 0 1 {name=l38 lab=cb1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -40 0 0 {name=Cctl2_0 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 280 -70 0 1 {name=l39 lab=fg}
-C {devices/lab_pin.sym} 280 -10 0 1 {name=l40 lab=cb2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -40 0 0 {name=Cctl2_1 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 360 -70 0 1 {name=l41 lab=fg}
-C {devices/lab_pin.sym} 360 -10 0 1 {name=l42 lab=cb2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -40 0 0 {name=Cctl2_2 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 440 -70 0 1 {name=l43 lab=fg}
-C {devices/lab_pin.sym} 440 -10 0 1 {name=l44 lab=cb2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -40 0 0 {name=Cctl2_3 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -70 0 1 {name=l45 lab=fg}
-C {devices/lab_pin.sym} 520 -10 0 1 {name=l46 lab=cb2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -40 0 0 {name=Cctl3_0 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -70 0 1 {name=l47 lab=fg}
-C {devices/lab_pin.sym} 600 -10 0 1 {name=l48 lab=cb3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -40 0 0 {name=Cctl3_1 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 680 -70 0 1 {name=l49 lab=fg}
-C {devices/lab_pin.sym} 680 -10 0 1 {name=l50 lab=cb3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -40 0 0 {name=Cctl3_2 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 760 -70 0 1 {name=l51 lab=fg}
-C {devices/lab_pin.sym} 760 -10 0 1 {name=l52 lab=cb3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -40 0 0 {name=Cctl3_3 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 840 -70 0 1 {name=l53 lab=fg}
-C {devices/lab_pin.sym} 840 -10 0 1 {name=l54 lab=cb3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -40 0 0 {name=Cctl3_4 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -70 0 1 {name=l55 lab=fg}
-C {devices/lab_pin.sym} 920 -10 0 1 {name=l56 lab=cb3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -40 0 0 {name=Cctl3_5 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -70 0 1 {name=l57 lab=fg}
-C {devices/lab_pin.sym} 1000 -10 0 1 {name=l58 lab=cb3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 -40 0 0 {name=Cctl3_6 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 -70 0 1 {name=l59 lab=fg}
-C {devices/lab_pin.sym} 1080 -10 0 1 {name=l60 lab=cb3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -40 0 0 {name=Cctl3_7 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 -70 0 1 {name=l61 lab=fg}
-C {devices/lab_pin.sym} 1160 -10 0 1 {name=l62 lab=cb3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -40 0 0 {name=Cctl4_0 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 -70 0 1 {name=l63 lab=fg}
-C {devices/lab_pin.sym} 1240 -10 0 1 {name=l64 lab=cb4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 70 0 0 {name=Cctl4_1 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 40 40 0 1 {name=l65 lab=fg}
-C {devices/lab_pin.sym} 40 100 0 1 {name=l66 lab=cb4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 70 0 0 {name=Cctl4_2 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 120 40 0 1 {name=l67 lab=fg}
-C {devices/lab_pin.sym} 120 100 0 1 {name=l68 lab=cb4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 70 0 0 {name=Cctl4_3 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 40 0 1 {name=l69 lab=fg}
-C {devices/lab_pin.sym} 200 100 0 1 {name=l70 lab=cb4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 70 0 0 {name=Cctl4_4 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 280 40 0 1 {name=l71 lab=fg}
-C {devices/lab_pin.sym} 280 100 0 1 {name=l72 lab=cb4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 70 0 0 {name=Cctl4_5 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 360 40 0 1 {name=l73 lab=fg}
-C {devices/lab_pin.sym} 360 100 0 1 {name=l74 lab=cb4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 70 0 0 {name=Cctl4_6 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 440 40 0 1 {name=l75 lab=fg}
-C {devices/lab_pin.sym} 440 100 0 1 {name=l76 lab=cb4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 70 0 0 {name=Cctl4_7 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 40 0 1 {name=l77 lab=fg}
-C {devices/lab_pin.sym} 520 100 0 1 {name=l78 lab=cb4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 70 0 0 {name=Cctl4_8 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 40 0 1 {name=l79 lab=fg}
-C {devices/lab_pin.sym} 600 100 0 1 {name=l80 lab=cb4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 70 0 0 {name=Cctl4_9 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 680 40 0 1 {name=l81 lab=fg}
-C {devices/lab_pin.sym} 680 100 0 1 {name=l82 lab=cb4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 70 0 0 {name=Cctl4_10 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 760 40 0 1 {name=l83 lab=fg}
-C {devices/lab_pin.sym} 760 100 0 1 {name=l84 lab=cb4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 70 0 0 {name=Cctl4_11 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 840 40 0 1 {name=l85 lab=fg}
-C {devices/lab_pin.sym} 840 100 0 1 {name=l86 lab=cb4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 70 0 0 {name=Cctl4_12 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 920 40 0 1 {name=l87 lab=fg}
-C {devices/lab_pin.sym} 920 100 0 1 {name=l88 lab=cb4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 70 0 0 {name=Cctl4_13 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 40 0 1 {name=l89 lab=fg}
-C {devices/lab_pin.sym} 1000 100 0 1 {name=l90 lab=cb4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 70 0 0 {name=Cctl4_14 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 40 0 1 {name=l91 lab=fg}
-C {devices/lab_pin.sym} 1080 100 0 1 {name=l92 lab=cb4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 70 0 0 {name=Cctl4_15 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 40 0 1 {name=l93 lab=fg}
-C {devices/lab_pin.sym} 1160 100 0 1 {name=l94 lab=cb4}
-T {Half-unit offset: two units in series, top plates toward fg} 0 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 330 0 0 {name=Cofs1 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 40 300 0 1 {name=l95 lab=fg}
-C {devices/lab_pin.sym} 40 360 0 1 {name=l96 lab=mid}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 330 0 0 {name=Cofs2 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 300 0 1 {name=l97 lab=mid}
-C {devices/lab_pin.sym} 200 360 0 1 {name=l98 lab=ob}
-C {sky130_fd_pr/nfet_01v8.sym} 400 330 0 0 {name=Mmid W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 300 0 1 {name=l99 lab=mid}
-C {devices/lab_pin.sym} 380 330 0 0 {name=l100 lab=rst}
-C {devices/lab_pin.sym} 420 360 0 1 {name=l101 lab=vss}
-C {devices/lab_pin.sym} 420 330 0 1 {name=l102 lab=vss}
-T {W=0.42: only gives mid a DC path in reset, and its junction lowers the offset slightly} 470 290 0 0 0.15 0.15 {}
+T {PAVIC capacitor array} 200 -460 0 0 0.5 0.5 {}
+T {Row units, one per row} 200 -240 0 0 0.3 0.3 {}
+T {W=L=1.5: keeps C_TOT near 0.3 pF, which sets the gm that inv1 needs at ss} 200 -190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=Crow0 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 200 -80 200 -30 {lab=fg}
+N 200 30 200 110 {lab=bp0}
+C {devices/ipin.sym} 200 110 3 0 {name=p1 lab=bp0}
+N 200 -80 360 -80 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=Crow1 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 360 -80 360 -30 {lab=fg}
+N 360 30 360 110 {lab=bp1}
+C {devices/ipin.sym} 360 110 3 0 {name=p2 lab=bp1}
+N 360 -80 520 -80 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=Crow2 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 520 -80 520 -30 {lab=fg}
+N 520 30 520 110 {lab=bp2}
+C {devices/ipin.sym} 520 110 3 0 {name=p3 lab=bp2}
+N 520 -80 680 -80 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 0 0 0 {name=Crow3 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 680 -80 680 -30 {lab=fg}
+N 680 30 680 110 {lab=bp3}
+C {devices/ipin.sym} 680 110 3 0 {name=p4 lab=bp3}
+N 680 -80 840 -80 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=Crow4 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 840 -80 840 -30 {lab=fg}
+N 840 30 840 110 {lab=bp4}
+C {devices/ipin.sym} 840 110 3 0 {name=p5 lab=bp4}
+N 840 -80 1000 -80 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=Crow5 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 1000 -80 1000 -30 {lab=fg}
+N 1000 30 1000 110 {lab=bp5}
+C {devices/ipin.sym} 1000 110 3 0 {name=p6 lab=bp5}
+N 1000 -80 1160 -80 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 0 0 0 {name=Crow6 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 1160 -80 1160 -30 {lab=fg}
+N 1160 30 1160 110 {lab=bp6}
+C {devices/ipin.sym} 1160 110 3 0 {name=p7 lab=bp6}
+N 1160 -80 1320 -80 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 0 0 0 {name=Crow7 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 1320 -80 1320 -30 {lab=fg}
+N 1320 30 1320 110 {lab=bp7}
+C {devices/ipin.sym} 1320 110 3 0 {name=p8 lab=bp7}
+N 1320 -80 1480 -80 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 0 0 0 {name=Crow8 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 1480 -80 1480 -30 {lab=fg}
+N 1480 30 1480 110 {lab=bp8}
+C {devices/ipin.sym} 1480 110 3 0 {name=p9 lab=bp8}
+N 1480 -80 1640 -80 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 0 0 0 {name=Crow9 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 1640 -80 1640 -30 {lab=fg}
+N 1640 30 1640 110 {lab=bp9}
+C {devices/ipin.sym} 1640 110 3 0 {name=p10 lab=bp9}
+N 1640 -80 1800 -80 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=Crow10 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 1800 -80 1800 -30 {lab=fg}
+N 1800 30 1800 110 {lab=bp10}
+C {devices/ipin.sym} 1800 110 3 0 {name=p11 lab=bp10}
+N 1800 -80 1960 -80 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 0 0 0 {name=Crow11 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 1960 -80 1960 -30 {lab=fg}
+N 1960 30 1960 110 {lab=bp11}
+C {devices/ipin.sym} 1960 110 3 0 {name=p12 lab=bp11}
+N 1960 -80 2120 -80 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 0 0 0 {name=Crow12 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 2120 -80 2120 -30 {lab=fg}
+N 2120 30 2120 110 {lab=bp12}
+C {devices/ipin.sym} 2120 110 3 0 {name=p13 lab=bp12}
+N 2120 -80 2280 -80 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 0 0 0 {name=Crow13 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 2280 -80 2280 -30 {lab=fg}
+N 2280 30 2280 110 {lab=bp13}
+C {devices/ipin.sym} 2280 110 3 0 {name=p14 lab=bp13}
+N 2280 -80 2440 -80 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 0 0 0 {name=Crow14 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 2440 -80 2440 -30 {lab=fg}
+N 2440 30 2440 110 {lab=bp14}
+C {devices/ipin.sym} 2440 110 3 0 {name=p15 lab=bp14}
+N 2440 -80 2600 -80 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=Crow15 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 2600 -80 2600 -30 {lab=fg}
+N 2600 30 2600 110 {lab=bp15}
+C {devices/ipin.sym} 2600 110 3 0 {name=p16 lab=bp15}
+N 2600 -80 2800 -80 {lab=fg}
+N 2800 -80 2900 -80 {lab=fg}
+N 2800 -80 2800 400 {lab=fg}
+T {Control units 1, 2, 4, 8 and 16 on cb0 to cb4, each unit its own instance for mismatch} 200 290 0 0 0.3 0.3 {}
+T {W=L=1.5: the row unit, so every control weight is a whole number of units} 200 340 0 0 0.25 0.25 {}
+C {devices/ipin.sym} 100 560 0 0 {name=p17 lab=cb0}
+N 100 560 200 560 {lab=cb0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 480 0 0 {name=Cctl0_0 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 200 400 200 450 {lab=fg}
+N 200 510 200 560 {lab=cb0}
+N 200 400 2800 400 {lab=fg}
+N 2800 400 2800 720 {lab=fg}
+C {devices/ipin.sym} 100 880 0 0 {name=p18 lab=cb1}
+N 100 880 200 880 {lab=cb1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 800 0 0 {name=Cctl1_0 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 200 720 200 770 {lab=fg}
+N 200 830 200 880 {lab=cb1}
+N 200 880 360 880 {lab=cb1}
+N 200 720 360 720 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 800 0 0 {name=Cctl1_1 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 360 720 360 770 {lab=fg}
+N 360 830 360 880 {lab=cb1}
+N 360 720 2800 720 {lab=fg}
+N 2800 720 2800 1040 {lab=fg}
+C {devices/ipin.sym} 100 1200 0 0 {name=p19 lab=cb2}
+N 100 1200 200 1200 {lab=cb2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1120 0 0 {name=Cctl2_0 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 200 1040 200 1090 {lab=fg}
+N 200 1150 200 1200 {lab=cb2}
+N 200 1200 360 1200 {lab=cb2}
+N 200 1040 360 1040 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1120 0 0 {name=Cctl2_1 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 360 1040 360 1090 {lab=fg}
+N 360 1150 360 1200 {lab=cb2}
+N 360 1200 520 1200 {lab=cb2}
+N 360 1040 520 1040 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1120 0 0 {name=Cctl2_2 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 520 1040 520 1090 {lab=fg}
+N 520 1150 520 1200 {lab=cb2}
+N 520 1200 680 1200 {lab=cb2}
+N 520 1040 680 1040 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 1120 0 0 {name=Cctl2_3 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 680 1040 680 1090 {lab=fg}
+N 680 1150 680 1200 {lab=cb2}
+N 680 1040 2800 1040 {lab=fg}
+N 2800 1040 2800 1360 {lab=fg}
+C {devices/ipin.sym} 100 1520 0 0 {name=p20 lab=cb3}
+N 100 1520 200 1520 {lab=cb3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1440 0 0 {name=Cctl3_0 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 200 1360 200 1410 {lab=fg}
+N 200 1470 200 1520 {lab=cb3}
+N 200 1520 360 1520 {lab=cb3}
+N 200 1360 360 1360 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1440 0 0 {name=Cctl3_1 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 360 1360 360 1410 {lab=fg}
+N 360 1470 360 1520 {lab=cb3}
+N 360 1520 520 1520 {lab=cb3}
+N 360 1360 520 1360 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1440 0 0 {name=Cctl3_2 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 520 1360 520 1410 {lab=fg}
+N 520 1470 520 1520 {lab=cb3}
+N 520 1520 680 1520 {lab=cb3}
+N 520 1360 680 1360 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 1440 0 0 {name=Cctl3_3 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 680 1360 680 1410 {lab=fg}
+N 680 1470 680 1520 {lab=cb3}
+N 680 1520 840 1520 {lab=cb3}
+N 680 1360 840 1360 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1440 0 0 {name=Cctl3_4 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 840 1360 840 1410 {lab=fg}
+N 840 1470 840 1520 {lab=cb3}
+N 840 1520 1000 1520 {lab=cb3}
+N 840 1360 1000 1360 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1440 0 0 {name=Cctl3_5 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 1000 1360 1000 1410 {lab=fg}
+N 1000 1470 1000 1520 {lab=cb3}
+N 1000 1520 1160 1520 {lab=cb3}
+N 1000 1360 1160 1360 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 1440 0 0 {name=Cctl3_6 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 1160 1360 1160 1410 {lab=fg}
+N 1160 1470 1160 1520 {lab=cb3}
+N 1160 1520 1320 1520 {lab=cb3}
+N 1160 1360 1320 1360 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 1440 0 0 {name=Cctl3_7 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 1320 1360 1320 1410 {lab=fg}
+N 1320 1470 1320 1520 {lab=cb3}
+N 1320 1360 2800 1360 {lab=fg}
+N 2800 1360 2800 1680 {lab=fg}
+C {devices/ipin.sym} 100 1840 0 0 {name=p21 lab=cb4}
+N 100 1840 200 1840 {lab=cb4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1760 0 0 {name=Cctl4_0 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 200 1680 200 1730 {lab=fg}
+N 200 1790 200 1840 {lab=cb4}
+N 200 1840 360 1840 {lab=cb4}
+N 200 1680 360 1680 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1760 0 0 {name=Cctl4_1 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 360 1680 360 1730 {lab=fg}
+N 360 1790 360 1840 {lab=cb4}
+N 360 1840 520 1840 {lab=cb4}
+N 360 1680 520 1680 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1760 0 0 {name=Cctl4_2 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 520 1680 520 1730 {lab=fg}
+N 520 1790 520 1840 {lab=cb4}
+N 520 1840 680 1840 {lab=cb4}
+N 520 1680 680 1680 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 1760 0 0 {name=Cctl4_3 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 680 1680 680 1730 {lab=fg}
+N 680 1790 680 1840 {lab=cb4}
+N 680 1840 840 1840 {lab=cb4}
+N 680 1680 840 1680 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1760 0 0 {name=Cctl4_4 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 840 1680 840 1730 {lab=fg}
+N 840 1790 840 1840 {lab=cb4}
+N 840 1840 1000 1840 {lab=cb4}
+N 840 1680 1000 1680 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1760 0 0 {name=Cctl4_5 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 1000 1680 1000 1730 {lab=fg}
+N 1000 1790 1000 1840 {lab=cb4}
+N 1000 1840 1160 1840 {lab=cb4}
+N 1000 1680 1160 1680 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 1760 0 0 {name=Cctl4_6 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 1160 1680 1160 1730 {lab=fg}
+N 1160 1790 1160 1840 {lab=cb4}
+N 1160 1840 1320 1840 {lab=cb4}
+N 1160 1680 1320 1680 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 1760 0 0 {name=Cctl4_7 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 1320 1680 1320 1730 {lab=fg}
+N 1320 1790 1320 1840 {lab=cb4}
+N 1320 1840 1480 1840 {lab=cb4}
+N 1320 1680 1480 1680 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 1760 0 0 {name=Cctl4_8 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 1480 1680 1480 1730 {lab=fg}
+N 1480 1790 1480 1840 {lab=cb4}
+N 1480 1840 1640 1840 {lab=cb4}
+N 1480 1680 1640 1680 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1760 0 0 {name=Cctl4_9 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 1640 1680 1640 1730 {lab=fg}
+N 1640 1790 1640 1840 {lab=cb4}
+N 1640 1840 1800 1840 {lab=cb4}
+N 1640 1680 1800 1680 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1760 0 0 {name=Cctl4_10 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 1800 1680 1800 1730 {lab=fg}
+N 1800 1790 1800 1840 {lab=cb4}
+N 1800 1840 1960 1840 {lab=cb4}
+N 1800 1680 1960 1680 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 1760 0 0 {name=Cctl4_11 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 1960 1680 1960 1730 {lab=fg}
+N 1960 1790 1960 1840 {lab=cb4}
+N 1960 1840 2120 1840 {lab=cb4}
+N 1960 1680 2120 1680 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 1760 0 0 {name=Cctl4_12 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 2120 1680 2120 1730 {lab=fg}
+N 2120 1790 2120 1840 {lab=cb4}
+N 2120 1840 2280 1840 {lab=cb4}
+N 2120 1680 2280 1680 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 1760 0 0 {name=Cctl4_13 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 2280 1680 2280 1730 {lab=fg}
+N 2280 1790 2280 1840 {lab=cb4}
+N 2280 1840 2440 1840 {lab=cb4}
+N 2280 1680 2440 1680 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 1760 0 0 {name=Cctl4_14 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 2440 1680 2440 1730 {lab=fg}
+N 2440 1790 2440 1840 {lab=cb4}
+N 2440 1840 2600 1840 {lab=cb4}
+N 2440 1680 2600 1680 {lab=fg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 1760 0 0 {name=Cctl4_15 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 2600 1680 2600 1730 {lab=fg}
+N 2600 1790 2600 1840 {lab=cb4}
+N 2600 1680 2800 1680 {lab=fg}
+N 2800 1680 2800 2040 {lab=fg}
+T {Half-unit offset: two units in series, top plates toward fg} 200 1930 0 0 0.3 0.3 {}
+T {W=L=1.5: two row units in series give about half a unit} 200 1980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2120 0 0 {name=Cofs1 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 200 2040 200 2090 {lab=fg}
+N 200 2040 2800 2040 {lab=fg}
+N 200 2150 200 2180 {lab=mid}
+N 200 2180 200 2210 {lab=mid}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2240 0 0 {name=Cofs2 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+N 200 2270 200 2300 {lab=ob}
+N 100 2300 200 2300 {lab=ob}
+C {devices/ipin.sym} 100 2300 0 0 {name=p22 lab=ob}
+N 200 2180 420 2180 {lab=mid}
+C {devices/lab_wire.sym} 420 2180 0 0 {name=l1 lab=mid}
+N 420 2180 640 2180 {lab=mid}
+N 640 2180 640 2210 {lab=mid}
+T {W=0.42: only gives mid a DC path in reset, and its junction lowers the offset slightly} 680 2100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2240 0 0 {name=Mmid W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/ipin.sym} 520 2240 0 0 {name=p23 lab=rst}
+N 520 2240 600 2240 {lab=rst}
+N 640 2240 640 2270 {lab=vss}
+C {devices/lab_pin.sym} 640 2270 3 0 {name=l2 lab=vss}
+C {devices/iopin.sym} 2900 -80 0 0 {name=p24 lab=fg}
+C {devices/iopin.sym} 200 -360 0 0 {name=p25 lab=vss}
