@@ -22,7 +22,7 @@ The schematics in ``xschem/`` are the source, edited in xschem or as xschem text
 The comparator is drawn along its signal path (fg, inv1, x1, inv2, x2, the StrongARM latch, the SR latch and cmp), with the reset gate between fg and x1 and the strobe delay from clk to ck.
 The header is drawn from pd through the pd_hold flops, and from pdb through the gate drivers to the two switches and the decap (see Header).
 The capacitor array and the core's top sheet are drawn with wires too, with fg along each group of units and one trunk joining the groups, and a ``diff`` of ``build/netlist/pavic_core.spice`` from ``make netlists`` at commits 7ad2c3e and 8d4257c (2026-12-20) found no difference.
-Supplies are labels.
+Supplies are labels in the leaf sheets, and the core's top sheet wires vddg and vss to its ports.
 
 The header's gate pull-ups (MPS and MPG2) sit on vdd, not on vaon, so the switches are fully off in power-down whatever the always-on rail does.
 With the first build's pull-up on vaon, ff at 1.98 V and 85 C with vaon at 1.62 V drew 8.0 µA in power-down, because its 400 µm header saw 0.36 V of gate drive.
