@@ -81,51 +81,42 @@ xcore bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15
 + cb0 cb1 cb2 cb3 cb4 ob rst clk cmp fg x1 vddg 0 pavic_core
 
 .control
-save v(fg) v(cmp) v(vddg) v(xcore.x1.ck)
+save v(fg) v(cmp) v(vddg) v(x1) v(xcore.x1.x2) v(xcore.x1.ck)
 let supply = @vsupply[dc]
 set supply = "$&supply"
 
-* Search both trials at once on a 1/128-step grid inside +-5/16 step, with cmp read 0.1 ns
-* before the sampling edge. A trip beyond 5/16 ends in the outer cell and reads 0.309 step,
-* so it still fails the 0.3-step limit. From 0 the search steps outward by 1/16 step up to
-* 3/16, where nearly every trip lies, and then bisects.
+* Search both trials at once on a 1/128-step grid inside +-5/16 step, guessing each trip
+* from x1 - x2 just before the latch fires
 set lo1 = -0.3125
 set hi1 = 0.3125
 set lo2 = -0.3125
 set hi2 = 0.3125
 set done1 = 0
 set done2 = 0
+set mid1 = 0
+set mid2 = 0
+set bias1 = 0
+set bias2 = 0
+set kick1 = 0.0078125
+set kick2 = 0.0078125
+set guess1 = 0
+set guess2 = 0
+set prev_u1 = 0
+set prev_u2 = 0
+set prev_eff1 = 9
+set prev_eff2 = 9
+set far1 = 0
 set polarity_errors = 0
 set weak_reads = 0
 set pass = 0
-repeat 8
+repeat 12
   if $done1 = 0 | $done2 = 0
 
-    * Pick the next input of each trial
-    let mid1 = ($lo1 + $hi1) / 2
-    if $hi1 = 0.3125 & $lo1 > -0.3125 & $hi1 - $lo1 > 0.125
-      let mid1 = $lo1 + 0.0625
-    end
-    if $lo1 = -0.3125 & $hi1 < 0.3125 & $hi1 - $lo1 > 0.125
-      let mid1 = $hi1 - 0.0625
-    end
-    let mid2 = ($lo2 + $hi2) / 2
-    if $hi2 = 0.3125 & $lo2 > -0.3125 & $hi2 - $lo2 > 0.125
-      let mid2 = $lo2 + 0.0625
-    end
-    if $lo2 = -0.3125 & $hi2 < 0.3125 & $hi2 - $lo2 > 0.125
-      let mid2 = $hi2 - 0.0625
-    end
-    set mid1 = "$&mid1"
-    set mid2 = "$&mid2"
-
-    * Step the test plate with alter, because a reset would parse the whole deck again
     let rest = 0.5 * $supply
     let in1 = (0.5 + $mid1) * $supply
     let in2 = (0.5 + $mid2) * $supply
     alter @vin[pwl] = [ 0 $&rest 22.36n $&rest 22.44n $&in1 28.61n $&in1 28.69n $&rest 47.36n $&rest 47.44n $&in2 ]
 
-    * Stop after trial 1 once trial 2 is found
     if $done2 = 1
       tran 50p 28.7n
     else
@@ -136,9 +127,22 @@ repeat 8
     meas tran trip find v(fg) at=9.9n
     meas tran fg_strobe find v(fg) at=26.3n
     meas tran rail find v(vddg) at=9.9n
+    let halfv = 0.5 * rail
+    set half = "$&halfv"
+    let xdiff = v(x1) - v(xcore.x1.x2)
+    meas tran ck1 when v(xcore.x1.ck)=$half rise=1 td=25n
+    let t_late = ck1 - 50p
+    let t_early = ck1 - 300p
+    meas tran late1 find xdiff at=$&t_late
+    meas tran early1 find xdiff at=$&t_early
     if $done2 = 0
       meas tran before2 find v(cmp) at=47.4n
       meas tran read2 find v(cmp) at=53.65n
+      meas tran ck2 when v(xcore.x1.ck)=$half rise=1 td=50n
+      let t_late = ck2 - 50p
+      let t_early = ck2 - 300p
+      meas tran late2 find xdiff at=$&t_late
+      meas tran early2 find xdiff at=$&t_early
       echo offset: pass $pass u1 = $mid1 cmp $&read1, u2 = $mid2 cmp $&read2
     else
       echo offset: pass $pass u1 = $mid1 cmp $&read1
@@ -164,30 +168,96 @@ repeat 8
       end
     end
 
-    * Keep the part that holds each trip
-    if $done1 = 0
-      if read1 > 0.5 * rail
-        set hi1 = $mid1
-      else
-        set lo1 = $mid1
-      end
-    end
-    if $done2 = 0
-      if read2 > 0.5 * rail
-        set hi2 = $mid2
-      else
-        set lo2 = $mid2
-      end
-    end
-
-    * Take the step size from the first two passes of trial 1
+    * Take the step size from pass 0 and the trial-1 input farthest from 0
     if $pass = 0
       set fg_zero = "$&fg_strobe"
       set trip_v = "$&trip"
+    else
+      if abs($mid1) > $far1
+        set far1 = "$mid1"
+        let step = abs(fg_strobe - $fg_zero) / abs($mid1)
+        set step = "$&step"
+      end
     end
-    if $pass = 1
-      let step = abs(fg_strobe - $fg_zero) / abs($mid1)
-      set step = "$&step"
+
+    * Trial 1: keep the part that holds the trip, then guess it from x1 - x2
+    if $done1 = 0
+      if read1 > 0.5 * rail
+        set hi1 = $mid1
+        let wrong = $guess1 gt $mid1
+      else
+        set lo1 = $mid1
+        let wrong = $guess1 lt $mid1
+      end
+      if $pass > 0
+        if wrong
+          if read1 > 0.5 * rail
+            let bias = $bias1 + $kick1
+          else
+            let bias = $bias1 - $kick1
+          end
+          let kick = 2 * $kick1
+          set bias1 = "$&bias"
+          set kick1 = "$&kick"
+        end
+      end
+      let eff = late1 + 1.5 * (late1 - early1)
+      let slope = -4.8
+      if abs(eff) < 0.4 & abs($prev_eff1) < 0.4 & abs($mid1 - $prev_u1) > 0.01
+        let slope = (eff - $prev_eff1) / ($mid1 - $prev_u1)
+      end
+      if slope > -3
+        let slope = -3
+      end
+      if slope < -7
+        let slope = -7
+      end
+      let guess = $mid1 - eff / slope - $bias1
+      set guess1 = "$&guess"
+      set prev_eff1 = "$&eff"
+      set prev_u1 = "$mid1"
+      let lo = $lo1
+      let hi = $hi1
+      echo offset: trial 1 eff $&eff slope $&slope bias $bias1 guess $&guess
+    end
+
+    * Trial 2 likewise
+    if $done2 = 0
+      if read2 > 0.5 * rail
+        set hi2 = $mid2
+        let wrong = $guess2 gt $mid2
+      else
+        set lo2 = $mid2
+        let wrong = $guess2 lt $mid2
+      end
+      if $pass > 0
+        if wrong
+          if read2 > 0.5 * rail
+            let bias = $bias2 + $kick2
+          else
+            let bias = $bias2 - $kick2
+          end
+          let kick = 2 * $kick2
+          set bias2 = "$&bias"
+          set kick2 = "$&kick"
+        end
+      end
+      let eff = late2 + 1.5 * (late2 - early2)
+      let slope = -4.8
+      if abs(eff) < 0.4 & abs($prev_eff2) < 0.4 & abs($mid2 - $prev_u2) > 0.01
+        let slope = (eff - $prev_eff2) / ($mid2 - $prev_u2)
+      end
+      if slope > -3
+        let slope = -3
+      end
+      if slope < -7
+        let slope = -7
+      end
+      let guess = $mid2 - eff / slope - $bias2
+      set guess2 = "$&guess"
+      set prev_eff2 = "$&eff"
+      set prev_u2 = "$mid2"
+      echo offset: trial 2 eff $&eff slope $&slope bias $bias2 guess $&guess
     end
 
     * Close each trial at one grid step
@@ -197,8 +267,51 @@ repeat 8
     if $hi2 - $lo2 < 0.008
       set done2 = 1
     end
+
+    * Pick the next input of each trial: an edge of the guessed cell inside the bracket,
+    * or the middle of the bracket after six passes
     let next = $pass + 1
     set pass = "$&next"
+    let g = min(max($guess1, $lo1 + 0.00390625), $hi1 - 0.00390625)
+    let low_edge = floor(g * 128) / 128
+    let high_edge = low_edge + 0.0078125
+    let pick = low_edge
+    if low_edge < $lo1 + 1e-6
+      let pick = high_edge
+    else
+      if high_edge < $hi1 - 1e-6 & g - low_edge > high_edge - g
+        let pick = high_edge
+      end
+    end
+    if $pass > 5
+      let pick = floor(($lo1 + $hi1) * 64 + 0.5) / 128
+    end
+    if $done1 = 0
+      set mid1 = "$&pick"
+    else
+      let center = ($lo1 + $hi1) / 2
+      set mid1 = "$&center"
+    end
+    let g = min(max($guess2, $lo2 + 0.00390625), $hi2 - 0.00390625)
+    let low_edge = floor(g * 128) / 128
+    let high_edge = low_edge + 0.0078125
+    let pick = low_edge
+    if low_edge < $lo2 + 1e-6
+      let pick = high_edge
+    else
+      if high_edge < $hi2 - 1e-6 & g - low_edge > high_edge - g
+        let pick = high_edge
+      end
+    end
+    if $pass > 5
+      let pick = floor(($lo2 + $hi2) * 64 + 0.5) / 128
+    end
+    if $done2 = 0
+      set mid2 = "$&pick"
+    else
+      let center = ($lo2 + $hi2) / 2
+      set mid2 = "$&center"
+    end
   end
 end
 
@@ -207,7 +320,7 @@ let rest = 0.5 * $supply
 let in1 = (0.5 + ($lo1 + $hi1) / 2 + 0.05) * $supply
 let in2 = (0.5 + ($lo2 + $hi2) / 2 - 0.05) * $supply
 alter @vin[pwl] = [ 0 $&rest 22.36n $&rest 22.44n $&in1 28.61n $&in1 28.69n $&rest 47.36n $&rest 47.44n $&in2 ]
-tran 50p 53.7n
+tran 50p 53.7n 0 100p
 let half = 0.5 * v(vddg)[0]
 set half = "$&half"
 meas tran delay_rise trig v(xcore.x1.ck) val=$half td=25n rise=1 targ v(cmp) val=$half td=25n rise=1
@@ -219,7 +332,7 @@ let error_lsb = max(abs(error_after_low), abs(error_after_high))
 
 * Report a search that did not close as beyond the limit
 if $done1 = 0 | $done2 = 0
-  echo offset: search did not close within eight passes
+  echo offset: search did not close within twelve passes
   let error_lsb = 1
 end
 let trip_v = $trip_v
