@@ -85,8 +85,11 @@ save v(fg) v(cmp) v(vddg) v(x1) v(xcore.x1.x2) v(xcore.x1.ck)
 let supply = @vsupply[dc]
 set supply = "$&supply"
 
-* Search both trials at once on a 1/128-step grid inside +-5/16 step, guessing each trip
-* from x1 - x2 just before the latch fires
+* Search both trials at once on a 1/128-step grid inside +-5/16 step, with cmp read 0.1 ns
+* before the sampling edge. A trip beyond 5/16 ends in the outer cell and reads 0.309 step,
+* so it still fails the 0.3-step limit. Every pass guesses each trip from x1 - x2 just before
+* the latch fires and tests an edge of the guessed cell, so the decisions alone still place
+* the trip. See "Offset bench search" in doc/design_notes.rst.
 set lo1 = -0.3125
 set hi1 = 0.3125
 set lo2 = -0.3125
@@ -95,16 +98,22 @@ set done1 = 0
 set done2 = 0
 set mid1 = 0
 set mid2 = 0
-set bias1 = 0
-set bias2 = 0
-set kick1 = 0.0078125
-set kick2 = 0.0078125
 set guess1 = 0
 set guess2 = 0
 set prev_u1 = 0
 set prev_u2 = 0
 set prev_eff1 = 9
 set prev_eff2 = 9
+
+* The zero of x1 - x2 lies above the trip by about 0.6 grid step in trial 2 at tt, ff and sf,
+* so trial 2 starts with that bias. Each decision that contradicts a guess moves the bias by
+* one grid step, doubled while it keeps going the same way.
+set bias1 = 0
+set bias2 = 0.0046875
+set kick1 = 0.0078125
+set kick2 = 0.0078125
+set turn1 = 0
+set turn2 = 0
 set far1 = 0
 set polarity_errors = 0
 set weak_reads = 0
@@ -112,11 +121,13 @@ set pass = 0
 repeat 12
   if $done1 = 0 | $done2 = 0
 
+    * Step the test plate with alter, because a reset would parse the whole deck again
     let rest = 0.5 * $supply
     let in1 = (0.5 + $mid1) * $supply
     let in2 = (0.5 + $mid2) * $supply
     alter @vin[pwl] = [ 0 $&rest 22.36n $&rest 22.44n $&in1 28.61n $&in1 28.69n $&rest 47.36n $&rest 47.44n $&in2 ]
 
+    * Stop after trial 1 once trial 2 is found
     if $done2 = 1
       tran 50p 28.7n
     else
@@ -127,22 +138,22 @@ repeat 12
     meas tran trip find v(fg) at=9.9n
     meas tran fg_strobe find v(fg) at=26.3n
     meas tran rail find v(vddg) at=9.9n
-    let halfv = 0.5 * rail
-    set half = "$&halfv"
+    let half = 0.5 * rail
+    set half = "$&half"
     let xdiff = v(x1) - v(xcore.x1.x2)
-    meas tran ck1 when v(xcore.x1.ck)=$half rise=1 td=25n
-    let t_late = ck1 - 50p
-    let t_early = ck1 - 300p
-    meas tran late1 find xdiff at=$&t_late
-    meas tran early1 find xdiff at=$&t_early
+    meas tran clock1 when v(xcore.x1.ck)=$half rise=1 td=25n
+    let late = clock1 - 50p
+    let early = clock1 - 300p
+    meas tran late1 find xdiff at=$&late
+    meas tran early1 find xdiff at=$&early
     if $done2 = 0
       meas tran before2 find v(cmp) at=47.4n
       meas tran read2 find v(cmp) at=53.65n
-      meas tran ck2 when v(xcore.x1.ck)=$half rise=1 td=50n
-      let t_late = ck2 - 50p
-      let t_early = ck2 - 300p
-      meas tran late2 find xdiff at=$&t_late
-      meas tran early2 find xdiff at=$&t_early
+      meas tran clock2 when v(xcore.x1.ck)=$half rise=1 td=50n
+      let late = clock2 - 50p
+      let early = clock2 - 300p
+      meas tran late2 find xdiff at=$&late
+      meas tran early2 find xdiff at=$&early
       echo offset: pass $pass u1 = $mid1 cmp $&read1, u2 = $mid2 cmp $&read2
     else
       echo offset: pass $pass u1 = $mid1 cmp $&read1
@@ -180,45 +191,48 @@ repeat 12
       end
     end
 
-    * Trial 1: keep the part that holds the trip, then guess it from x1 - x2
+    * Keep the part of trial 1 that holds the trip, and correct the bias of a wrong guess.
+    * Comparisons go in if, because > and < in let redirect the output.
     if $done1 = 0
       if read1 > 0.5 * rail
         set hi1 = $mid1
         let wrong = $guess1 gt $mid1
+        let turn = 1
       else
         set lo1 = $mid1
         let wrong = $guess1 lt $mid1
+        let turn = -1
       end
       if $pass > 0
         if wrong
-          if read1 > 0.5 * rail
-            let bias = $bias1 + $kick1
-          else
-            let bias = $bias1 - $kick1
+          if turn * $turn1 < 0
+            set kick1 = 0.0078125
           end
+          let bias = $bias1 + turn * $kick1
           let kick = 2 * $kick1
           set bias1 = "$&bias"
           set kick1 = "$&kick"
+          set turn1 = "$&turn"
         end
       end
+
+      * Guess the trip from x1 - x2, extrapolated 0.375 ns ahead for the slow recovery of x2,
+      * with the slope between the last two passes where both lie inside the linear range
       let eff = late1 + 1.5 * (late1 - early1)
-      let slope = -4.8
-      if abs(eff) < 0.4 & abs($prev_eff1) < 0.4 & abs($mid1 - $prev_u1) > 0.01
+      let slope = -4
+      if abs(eff) < 0.4 & abs($prev_eff1) < 0.4 & abs($mid1 - $prev_u1) > 0.0078
         let slope = (eff - $prev_eff1) / ($mid1 - $prev_u1)
       end
-      if slope > -3
-        let slope = -3
+      if slope > -1.5
+        let slope = -1.5
       end
-      if slope < -7
-        let slope = -7
+      if slope < -8
+        let slope = -8
       end
       let guess = $mid1 - eff / slope - $bias1
       set guess1 = "$&guess"
       set prev_eff1 = "$&eff"
       set prev_u1 = "$mid1"
-      let lo = $lo1
-      let hi = $hi1
-      echo offset: trial 1 eff $&eff slope $&slope bias $bias1 guess $&guess
     end
 
     * Trial 2 likewise
@@ -226,39 +240,41 @@ repeat 12
       if read2 > 0.5 * rail
         set hi2 = $mid2
         let wrong = $guess2 gt $mid2
+        let turn = 1
       else
         set lo2 = $mid2
         let wrong = $guess2 lt $mid2
+        let turn = -1
       end
       if $pass > 0
         if wrong
-          if read2 > 0.5 * rail
-            let bias = $bias2 + $kick2
-          else
-            let bias = $bias2 - $kick2
+          if turn * $turn2 < 0
+            set kick2 = 0.0078125
           end
+          let bias = $bias2 + turn * $kick2
           let kick = 2 * $kick2
           set bias2 = "$&bias"
           set kick2 = "$&kick"
+          set turn2 = "$&turn"
         end
       end
       let eff = late2 + 1.5 * (late2 - early2)
-      let slope = -4.8
-      if abs(eff) < 0.4 & abs($prev_eff2) < 0.4 & abs($mid2 - $prev_u2) > 0.01
+      let slope = -4
+      if abs(eff) < 0.4 & abs($prev_eff2) < 0.4 & abs($mid2 - $prev_u2) > 0.0078
         let slope = (eff - $prev_eff2) / ($mid2 - $prev_u2)
       end
-      if slope > -3
-        let slope = -3
+      if slope > -1.5
+        let slope = -1.5
       end
-      if slope < -7
-        let slope = -7
+      if slope < -8
+        let slope = -8
       end
       let guess = $mid2 - eff / slope - $bias2
       set guess2 = "$&guess"
       set prev_eff2 = "$&eff"
       set prev_u2 = "$mid2"
-      echo offset: trial 2 eff $&eff slope $&slope bias $bias2 guess $&guess
     end
+    echo offset: guesses $guess1 $guess2
 
     * Close each trial at one grid step
     if $hi1 - $lo1 < 0.008
@@ -267,45 +283,63 @@ repeat 12
     if $hi2 - $lo2 < 0.008
       set done2 = 1
     end
-
-    * Pick the next input of each trial: an edge of the guessed cell inside the bracket,
-    * or the middle of the bracket after six passes
     let next = $pass + 1
     set pass = "$&next"
+
+    * Pick the next input of trial 1: the untested edge of the guessed cell, a step in from
+    * the bracket's edge when the guess lies outside it, or the middle after six passes
     let g = min(max($guess1, $lo1 + 0.00390625), $hi1 - 0.00390625)
     let low_edge = floor(g * 128) / 128
     let high_edge = low_edge + 0.0078125
+    let middle = floor(($lo1 + $hi1) * 64 + 0.5) / 128
     let pick = low_edge
-    if low_edge < $lo1 + 1e-6
+    if low_edge < $lo1 + 1e-5
       let pick = high_edge
     else
-      if high_edge < $hi1 - 1e-6 & g - low_edge > high_edge - g
+      if high_edge < $hi1 - 1e-5 & g - low_edge > high_edge - g
         let pick = high_edge
       end
     end
-    if $pass > 5
-      let pick = floor(($lo1 + $hi1) * 64 + 0.5) / 128
+    if $guess1 > $hi1 - 0.00390625
+      let pick = max($hi1 - $kick1, middle)
     end
+    if $guess1 < $lo1 + 0.00390625
+      let pick = min($lo1 + $kick1, middle)
+    end
+    if $pass > 5
+      let pick = middle
+    end
+    let pick = floor(pick * 128 + 0.5) / 128
     if $done1 = 0
       set mid1 = "$&pick"
     else
       let center = ($lo1 + $hi1) / 2
       set mid1 = "$&center"
     end
+
+    * Pick the next input of trial 2 likewise
     let g = min(max($guess2, $lo2 + 0.00390625), $hi2 - 0.00390625)
     let low_edge = floor(g * 128) / 128
     let high_edge = low_edge + 0.0078125
+    let middle = floor(($lo2 + $hi2) * 64 + 0.5) / 128
     let pick = low_edge
-    if low_edge < $lo2 + 1e-6
+    if low_edge < $lo2 + 1e-5
       let pick = high_edge
     else
-      if high_edge < $hi2 - 1e-6 & g - low_edge > high_edge - g
+      if high_edge < $hi2 - 1e-5 & g - low_edge > high_edge - g
         let pick = high_edge
       end
     end
-    if $pass > 5
-      let pick = floor(($lo2 + $hi2) * 64 + 0.5) / 128
+    if $guess2 > $hi2 - 0.00390625
+      let pick = max($hi2 - $kick2, middle)
     end
+    if $guess2 < $lo2 + 0.00390625
+      let pick = min($lo2 + $kick2, middle)
+    end
+    if $pass > 5
+      let pick = middle
+    end
+    let pick = floor(pick * 128 + 0.5) / 128
     if $done2 = 0
       set mid2 = "$&pick"
     else
@@ -315,7 +349,9 @@ repeat 12
   end
 end
 
-* Latch delay for inputs 0.05 step past each trip, rising in trial 1 and falling in trial 2
+* Latch delay for inputs 0.05 step past each trip, rising in trial 1 and falling in trial 2.
+* This pass runs with a 100 ps step cap, which takes a third off its time. Its inputs are far
+* from the trips, and the interpolated crossings move the delay by up to about 60 ps.
 let rest = 0.5 * $supply
 let in1 = (0.5 + ($lo1 + $hi1) / 2 + 0.05) * $supply
 let in2 = (0.5 + ($lo2 + $hi2) / 2 - 0.05) * $supply
@@ -326,8 +362,9 @@ set half = "$&half"
 meas tran delay_rise trig v(xcore.x1.ck) val=$half td=25n rise=1 targ v(cmp) val=$half td=25n rise=1
 meas tran delay_fall trig v(xcore.x1.ck) val=$half td=50n rise=1 targ v(cmp) val=$half td=50n fall=1
 
-let error_after_low = ($lo1 + $hi1) / 2
-let error_after_high = ($lo2 + $hi2) / 2
+* Print exact grid values, because the bracket's edges pass through six-digit strings
+let error_after_low = (floor($lo1 * 128 + 0.5) + floor($hi1 * 128 + 0.5)) / 256
+let error_after_high = (floor($lo2 * 128 + 0.5) + floor($hi2 * 128 + 0.5)) / 256
 let error_lsb = max(abs(error_after_low), abs(error_after_high))
 
 * Report a search that did not close as beyond the limit
