@@ -183,6 +183,13 @@ repeat 12
     if $pass = 0
       set fg_zero = "$&fg_strobe"
       set trip_v = "$&trip"
+
+      * Take the slope of x1 - x2 near the trip from the supply. It is about -4.5 V per step at
+      * 1.62 and 1.8 V and -2.65 at ff's 1.98 V.
+      set nominal = -4.5
+      if rail > 1.9
+        set nominal = -2.8
+      end
     else
       if abs($mid1) > $far1
         set far1 = "$mid1"
@@ -216,11 +223,12 @@ repeat 12
         end
       end
 
-      * Guess the trip from x1 - x2, extrapolated 0.375 ns ahead for the slow recovery of x2,
-      * with the slope between the last two passes where both lie inside the linear range
+      * Guess the trip from x1 - x2, extrapolated 0.375 ns ahead for the slow recovery of x2.
+      * The slope comes from the last two passes when they lie within four grid steps of each
+      * other inside the linear range, because a longer chord is flattened by saturation.
       let eff = late1 + 1.5 * (late1 - early1)
-      let slope = -4
-      if abs(eff) < 0.4 & abs($prev_eff1) < 0.4 & abs($mid1 - $prev_u1) > 0.0078
+      let slope = $nominal
+      if abs(eff) < 0.4 & abs($prev_eff1) < 0.4 & abs($mid1 - $prev_u1) > 0.0078 & abs($mid1 - $prev_u1) < 0.032
         let slope = (eff - $prev_eff1) / ($mid1 - $prev_u1)
       end
       if slope > -1.5
@@ -259,8 +267,8 @@ repeat 12
         end
       end
       let eff = late2 + 1.5 * (late2 - early2)
-      let slope = -4
-      if abs(eff) < 0.4 & abs($prev_eff2) < 0.4 & abs($mid2 - $prev_u2) > 0.0078
+      let slope = $nominal
+      if abs(eff) < 0.4 & abs($prev_eff2) < 0.4 & abs($mid2 - $prev_u2) > 0.0078 & abs($mid2 - $prev_u2) < 0.032
         let slope = (eff - $prev_eff2) / ($mid2 - $prev_u2)
       end
       if slope > -1.5
