@@ -105,8 +105,8 @@ set prev_u2 = 0
 set prev_eff1 = 9
 set prev_eff2 = 9
 
-* The zero of x1 - x2 lies above the trip by about 0.6 grid step in trial 2 at tt, ff and sf,
-* so trial 2 starts with that bias. Each decision that contradicts a guess moves the bias by
+* The zero of x1 - x2 lies above the trip by a median of 0.7 to 0.9 grid step in trial 2 at
+* tt, ff and sf, so trial 2 starts with a bias of 0.6 grid step. Each decision that contradicts a guess moves the bias by
 * one grid step, doubled while it keeps going the same way.
 set bias1 = 0
 set bias2 = 0.0046875

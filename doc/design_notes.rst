@@ -888,10 +888,10 @@ The harness feeds the sequencer from the gated rail through the 0 V source vsequ
      - 6
      - up to 116
    * - offset
-     - core alone, test plate searched after a low and after a high decision in five to eight passes, then one latch-delay pass (see Offset bench search)
+     - core alone, test plate searched after a low and after a high decision in two to eight passes, guided by x1 − x2, then one latch-delay pass (see Offset bench search)
      - all five, 30 samples each
      - 150
-     - up to 38
+     - up to 15
    * - reset
      - core alone, reset from fg at 0 V and at Vg, from ±16.5-step residuals, and a one-unit step with the reset closed
      - all five, and tt, ss, ff in the core's configuration
@@ -929,7 +929,7 @@ The harness feeds the sequencer from the gated rail through the 0 V source vsequ
      - 107
 
 The times are from the CI run of 2026-12-20 at 09:23 UTC (.ci/run on a clean clone of commit 8f0ba72), with eight runs sharing eight cores, taken from the files that each run wrote in the build tree (from its first to its last).
-The offset bench's time is from its own runs at commit d8078ff (see Offset bench search), on a host shared with other jobs.
+The offset bench's time is from its own runs at commit 00b2a0c (see Offset bench search), on a host shared with other jobs.
 The whole of .ci/run took 18.8 minutes and 99 CPU-minutes, including the planted faults (50 s for the three of the column's configuration) and the drawn core's checks.
 The offset bench takes 56 of those CPU-minutes and the power bench is the longest single run.
 The earlier CI run of 2026-12-20 at 04:29 UTC (commit 0a4fd29) took 146 CPU-minutes for fewer benches, with the offset bench at 89 CPU-minutes, so the host's speed varies between runs by about a third.
@@ -939,81 +939,152 @@ At commit 1e9f4cb on 2026-12-20 it gave no wrong code in the 33 conversions of a
 
 The column benches run with KLU, a 100 ps step cap and XSPICE's trtol restored to 7 (``[spice]`` in ``signoff/pavic.toml``).
 The power-down bench keeps a 20 ps cap, because its 100 ns average of a few nA read 18.5 nA at ff with 100 ps against 7.4 nA with 20 ps, and it runs with reltol = 1e-5 (see the design failures).
-The core benches keep a 50 ps step cap, with trapezoidal integration in the reset bench and gear in the offset bench.
+The core benches keep a 50 ps step cap, with trapezoidal integration in the reset bench and gear in the offset bench, whose latch-delay pass alone runs at 100 ps.
 Gear and seven bisection passes in place of eight moved the worst error of the offset bench at ss from 0.2402 to 0.2383 step, and its CPU time over the five corners fell from 152 CPU-minutes (CI run of commit bd92ff5 on 2026-12-20, which took 30.3 minutes and 191 CPU-minutes in all) to 89.
 
 Offset bench search
 ~~~~~~~~~~~~~~~~~~~
 
 The offset bench finds each trip on a grid of 1/128 step inside ±5/16 step.
-It tests 0 first, steps outward by 1/16 step up to 3/16 step and then bisects, so a trip within 1/16 step of 0 takes five passes and one beyond 3/16 step takes eight.
 A trip beyond 5/16 step ends in the outer cell and reads 0.309 step, so it still fails the 0.3-step row.
 Both trials share each pass, and once the trial after a high decision is found, the remaining passes stop at 28.7 ns, after the other trial.
-Each pass steps the test plate with ``alter``, because ``alterparam`` needs a reset, which parses the whole deck again, and ngspice skips the model of a device whose terminal voltages have not moved beyond its tolerances (``.option bypass=1``).
-The latch-delay pass follows the search as before.
-The printed step (step_mv) now comes from the 1/16-step input of the second pass instead of a 1/4-step one, and read from 8.5% lower to 3.2% higher in the runs below; no row uses it.
+Each pass steps the test plate with ``alter``, because ``alterparam`` needs a reset, which parses the whole deck again, and runs with ``.option bypass=1``.
 
-The table compares the bench with the seven-pass bisection from ±0.5 step on the same 30 samples of each corner.
-Both ran as ``signoff sim signoff/pavic.toml offset --corner C --samples 30 -j 3`` on 2026-12-20, the bisection at commit af0e62a and the search at commit d8078ff, on this host with other jobs beside them.
-The CPU time is that of the whole command, from ``/usr/bin/time``.
-Every figure that moved (error_after_low, error_after_high or error_lsb) moved by exactly one grid step, 0.0078 step, and the worst error of every corner is unchanged.
+Every pass also guesses each trip from x1 − x2, read 50 ps and 300 ps before the latch clock crosses half the rail and extrapolated 0.375 ns ahead, because x2 is still recovering from the forced decision when the latch fires.
+The guess divides by the slope of x1 − x2 near the trip, which is about −4.5 V per step at 1.62 and 1.8 V and −2.65 V per step at 1.98 V (ff).
+Once two passes lie within four grid steps of each other, their own chord replaces that slope.
+The next input of each trial is the untested edge of the grid cell that holds the guess.
+The guess still misses by one or two grid steps in many samples, because the zero of x1 − x2 lies above the trip by a median of 0.7 to 0.9 grid step in trial 2 at tt, ff and sf and by 2 to 5 grid steps in trial 1 at ss.
+Each decision that contradicts a guess therefore moves a bias by one grid step, doubled while it keeps going the same way.
+Trial 2 starts with a bias of 0.6 grid step.
+A guess outside the bracket steps in from the bracket's nearer edge by the same amount, and after six passes the search bisects.
+The decisions alone place the trip, so a poor guess costs passes but never moves a figure.
+A search that has not closed after twelve passes reports error_lsb = 1.
+
+The latch-delay pass follows the search with a 100 ps step cap, which takes a third off that pass.
+Its inputs lie 0.05 step past each trip, so its decisions do not change, but cmp_delay_ns reads up to 18 ps (tt) and 64 ps (ss) away from the 50 ps pass.
+The printed step (step_mv) comes from pass 0 and the trial-1 input farthest from 0, which is often only a few grid steps out, so it reads up to 6% away from the previous bench's value, and up to 21% at ff.
+No row uses either figure.
+
+Search attempts
+^^^^^^^^^^^^^^^
+
+The bench was first a seven-pass bisection from ±0.5 step (commit af0e62a).
+The table compares each later search with that bisection, run on the present design.
+The CPU time was measured in pairs, because the host is shared.
+The run decks of samples 1, 6, 11, 16, 21 and 26 of each corner, 30 in all, were taken from the run of commit 1cd596b, and ``ngspice -b`` ran each of them with each bench's control section straight after each other, with signoff's start-up file (``SPICE_USERINIT_DIR``) and three samples at a time.
+The bisection's control section ran with ``.option method=gear`` and without bypass, as at af0e62a.
+Attempts 2 to 4 were paired in one set on 2026-12-20 (the bisection took 777 s), and attempt 5 in another (625 s), so the load differed between the sets but not within a pair.
+The figures were compared with those of ``signoff sim signoff/pavic.toml offset --corner C --samples 30 -j 2`` at commit 1cd596b for each corner C.
+A figure counts as moved when error_after_low, error_after_high or error_lsb changed by more than 1e-5 step, because the previous bench printed grid values rounded to six digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Idea
+     - Commit
+     - CPU against the bisection
+     - Figures moved
+     - Largest move (step)
+   * - 1
+     - test 0, step outward by 1/16 step to 3/16 step, then bisect, with alter and bypass
+     - d8078ff (the bench at 1cd596b differs only in comments)
+     - 65.6% (410 s against 625 s)
+     - none, it is the reference
+     - none
+   * - 2
+     - guess each trip from x1 − x2 and test the edges of the guessed cell, latch-delay pass at a 100 ps cap
+     - f106d51
+     - 50.2% (390 s against 777 s)
+     - 3 of 399 (133 runs)
+     - 0.0078
+   * - 3
+     - start trial 2 with a 0.6-step bias, step in from the bracket's edge, print exact grid values
+     - c81b7ab
+     - 51.1% (397 s against 777 s)
+     - 3 of 450
+     - 0.0078
+   * - 4
+     - attempt 3 with a 70 ps step cap in the search passes
+     - none (scratch copy of c81b7ab)
+     - 44.9% (348 s against 777 s)
+     - 34 of 90 (30 runs)
+     - 0.0078
+   * - 5
+     - nominal slope from the supply, chord only from passes within four grid steps
+     - 00b2a0c
+     - 47.8% (299 s against 625 s)
+     - 5 of 450
+     - 0.0078
+
+Attempt 5 is the bench, and the final commit of the branch changes only comments in its deck.
+Against the bisection it took 46% of the CPU time at tt, 57% at ss, 41% at ff, 50% at sf and 44% at fs in the pairs above.
+The figures of attempts 3 and 5 came from ``signoff sim signoff/pavic.toml offset --corner C --samples 30 -j 3`` at their commits, and those of attempts 2 and 4 from ``ngspice -b`` on the run decks of commit 1cd596b with their control sections, on 2026-12-20.
+Attempt 4 was not kept, because the 70 ps cap moved 34 of the 90 figures of its 30 runs by one grid step, although a 70 ps pass costs only 0.84 of a 50 ps one.
+Attempt 1 had read 65.5% in pairs on the core as drawn at d8078ff, and 59% (tt sample 1) and 74% (ss sample 10) in instructions counted under valgrind (``--tool=cachegrind``).
+
+The table gives attempt 5 against the bench at commit 1cd596b for every corner, from the signoff runs above.
+The passes are counted per run, the full ones first and then those that stop after trial 1.
+The CPU time is that of the whole signoff command from ``/usr/bin/time``, with two runs at a time at 1cd596b and three at 00b2a0c, so it compares less closely than the pairs.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Passes per run, full and trial 1 alone
-     - CPU, bisection (s)
-     - CPU, search (s)
+     - Passes, 1cd596b
+     - Passes, 00b2a0c
+     - CPU, 1cd596b (s)
+     - CPU, 00b2a0c (s)
      - Figures moved, of 90
-     - Largest move (step)
      - Worst error (step)
    * - tt
      - 5.1 and 0.0
-     - 1053
-     - 485
-     - 12
-     - 0.0078
+     - 2.9 and 0.1
+     - 366
+     - 232
+     - 0
      - 0.0898
    * - ss
      - 5.0 and 1.6
-     - 917
-     - 798
-     - 18
-     - 0.0078
+     - 4.0 and 1.8
+     - 515
+     - 343
+     - 1
      - 0.2383
    * - ff
      - 5.3 and 0.0
-     - 894
-     - 785
-     - 18
-     - 0.0078
+     - 3.3 and 0.5
+     - 397
+     - 250
+     - 4
      - 0.1055
    * - sf
      - 5.5 and 0.0
-     - 1281
-     - 760
-     - 11
-     - 0.0078
+     - 3.8 and 0.2
+     - 499
+     - 305
+     - 0
      - 0.1367
    * - fs
      - 5.3 and 0.0
-     - 936
-     - 772
-     - 8
-     - 0.0078
+     - 3.7 and 0.1
+     - 439
+     - 292
+     - 0
      - 0.0977
 
-In all, the five corners took 84.7 CPU-minutes with the bisection and 60.0 with the search.
-The host's load changed between those runs, so samples 1, 6, 11, 16, 21 and 26 of each corner were then run again in pairs, each sample's two run decks straight after each other with ngspice alone: the search took 65.5% of the bisection's CPU time (714 s against 1091 s).
-Counted in instructions under valgrind (``--tool=cachegrind``) on the same run decks, which the load does not change, tt sample 1, a five-pass sample, took 59% of the bisection's work (58.6 against 99.9 billion), and ss sample 10, an eight-pass sample, took 74% (75.4 against 102.3 billion).
+In all, the five corners took 36.9 CPU-minutes at 1cd596b and 23.7 at 00b2a0c.
+The worst error of every corner is unchanged, and every figure that moved moved by exactly one grid step, 0.0078 step.
+Each moved figure is a trip of trial 2, whose decision at one input follows the decision of trial 1 in the same pass.
+At ss sample 15, an input of 0.0234 step in trial 2 read high with trial 1 deciding low and low with trial 1 deciding high, and ff samples 10 and 26 behave the same way.
+The trial-2 figure is therefore defined only to within one grid step, by whichever trial-1 input shared its deciding passes.
 
-The search does not reach half of the bisection's work.
-Every decision needs a full trial, about 27 ns of transient, because the history before each trial sets the error: opening the reset one clock period earlier moved ss sample 10 by 0.031 step (see the design failures), and a 70 or 100 ps step cap moved tt sample 10 by 0.0034 or 0.0078 step.
-The bench's drivers (kit buffers and plate drivers) hold three quarters of the deck's transistors, and dropping any of them shifts the mismatch draw of every later device, and so every sample.
-Below half, a bench would have to place each trip within one grid step from fewer decisions.
-The zero of x1 − x2 just before the strobe came within 0.0085 step of both trips of tt sample 10, but after a low decision at ss it lay 0.096 step above the trip of sample 10, because x2 is still recovering from the forced decision when the latch fires.
-Those figures come from scratch copies of the deck at commit af0e62a, run with ngspice on the baseline's run folders on 2026-12-20.
+Several cheaper settings were measured on scratch decks and not used.
+The operating point takes about 0.015 s of each pass (about 1%), so it is not worth computing once.
+A 100 ps cap costs 0.65 of a 50 ps pass, while 200 ps and 1 ns cost no less, because each step then needs more iterations.
+The core benches' own failure notes record that a 100 ps cap moved the error by 0.035 step, which rules it out for the search.
+Every decision needs a full trial, because the history before each trial sets the error, and the bench's drivers cannot be dropped, because every device after a removed one draws another mismatch sample.
 
 Model
 -----
