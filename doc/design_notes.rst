@@ -974,6 +974,7 @@ The table compares each later search with that bisection, run on the present des
 The CPU time was measured in pairs, because the host is shared.
 The run decks of samples 1, 6, 11, 16, 21 and 26 of each corner, 30 in all, were taken from the run of commit 1cd596b, and ``ngspice -b`` ran each of them with each bench's control section straight after each other, with signoff's start-up file (``SPICE_USERINIT_DIR``) and three samples at a time.
 The bisection's control section ran with ``.option method=gear`` and without bypass, as at af0e62a.
+Without signoff's start-up file, ngspice reads a run deck without HSPICE compatibility and draws other mismatch samples (tt sample 1 read 0.0195 step in place of 0.0117), so a run deck must be rerun with ``SPICE_USERINIT_DIR`` set to the run's ``spice`` folder.
 Attempts 2 to 4 were paired in one set on 2026-12-20 (the bisection took 777 s), and attempt 5 in another (625 s), so the load differed between the sets but not within a pair.
 The figures were compared with those of ``signoff sim signoff/pavic.toml offset --corner C --samples 30 -j 2`` at commit 1cd596b for each corner C.
 A figure counts as moved when error_after_low, error_after_high or error_lsb changed by more than 1e-5 step, because the previous bench printed grid values rounded to six digits.
@@ -1020,6 +1021,8 @@ A figure counts as moved when error_after_low, error_after_high or error_lsb cha
 
 Attempt 5 is the bench, and the final commit of the branch changes only comments in its deck.
 Against the bisection it took 46% of the CPU time at tt, 57% at ss, 41% at ff, 50% at sf and 44% at fs in the pairs above.
+Counted in instructions under valgrind (``--tool=cachegrind --cache-sim=no``) on two of the same run decks, which the load does not change, tt sample 1 (three full passes) took 37.6% of the bisection's work (37.5 against 99.8 billion) and ss sample 6 (three full passes and four of trial 1 alone) took 57.1% (58.8 against 103.0 billion).
+The ss corner, where trial 1's guess misses by the most, stays above half.
 The figures of attempts 3 and 5 came from ``signoff sim signoff/pavic.toml offset --corner C --samples 30 -j 3`` at their commits, and those of attempts 2 and 4 from ``ngspice -b`` on the run decks of commit 1cd596b with their control sections, on 2026-12-20.
 Attempt 4 was not kept, because the 70 ps cap moved 34 of the 90 figures of its 30 runs by one grid step, although a 70 ps pass costs only 0.84 of a 50 ps one.
 Attempt 1 had read 65.5% in pairs on the core as drawn at d8078ff, and 59% (tt sample 1) and 74% (ss sample 10) in instructions counted under valgrind (``--tool=cachegrind``).
