@@ -1079,7 +1079,7 @@ The CPU time is that of the whole signoff command from ``/usr/bin/time``, with t
 
 In all, the five corners took 36.9 CPU-minutes at 1cd596b and 23.7 at 00b2a0c.
 The worst error of every corner is unchanged, and every figure that moved moved by exactly one grid step, 0.0078 step.
-Each moved figure is a trip of trial 2, whose decision at one input follows the decision of trial 1 in the same pass.
+Each moved figure comes from a trip of trial 2, whose decision at one input depends on the decision of trial 1 in the same pass.
 At ss sample 15, an input of 0.0234 step in trial 2 read high with trial 1 deciding low and low with trial 1 deciding high, and ff samples 10 and 26 behave the same way.
 The trial-2 figure is therefore defined only to within one grid step, by whichever trial-1 input shared its deciding passes.
 
