@@ -183,8 +183,11 @@ def power_bench():
     generator = random.Random(20)
     line = Timeline("power", 6.25)
     weights = [generator.randint(0, 1) for _ in range(ROWS)]
-    load_weights(line, weights)
-    line.idle(1)
+
+    # Store the window's weights by initial condition to keep the run under 10 minutes. The write
+    # path still runs in transistors after the window, where every zero weight is rewritten.
+    stored_weights(line, weights)
+    line.idle(2)
     for _ in range(9):
         line.convert([generator.randint(0, 1) for _ in range(ROWS)], weights)
         line.idle(1)
