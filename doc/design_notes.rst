@@ -601,6 +601,7 @@ In a scratch 30 ns run of the bench on 2026-12-20, with the sequencer of commit 
 The stimulus stores 16 seeded random weights by initial condition and runs nine conversions of seeded random activations, one every eight clocks at 160 MHz (20 MS/s).
 Until commit d7bb9e9 it wrote those weights first, which made the run 94 ns longer and took it to 599.6 s in the CI run of 2026-12-20 at 22:02 UTC (.ci/run on a clean clone of commit d7bb9e9), at the 10-minute aim for a single run.
 With the weights stored, ``signoff sim signoff/pavic.toml power --corner tt`` gave 437.60 µW and 79.03 µW for the sequencer, against 437.71 µW and 79.05 µW in that CI run, with no wrong code.
+Run alone on the same host on 2026-12-20, the bench took 428.4 s with the weights stored and 527.7 s at commit d7bb9e9, whose figures it repeated exactly.
 The write path still runs in transistors after the window, where every zero weight is written to 1.
 Power is averaged from the first conversion's E0 to the ninth's, over eight conversions, and the bench prints power.active_uw (both rails), power.sequencer_uw (vdd times the sequencer's current), power.energy_pj (energy per conversion) and power.vddg_min_v (the lowest gated rail in that window).
 After the window every weight is written to 1 and counts 16 and 15 are converted, so each code bit is seen high and low.
