@@ -89,15 +89,69 @@ While pd is high the header disconnects the gated rail, and the weights are held
 The clock may keep running in power-down, because the pd_hold flops see a clock gated by pd.
 code and done are held low by isolation gates on vaon.
 
-When pd falls, the header charges the gated rail and its 38 pF of decap within about 4 ns (4.0 ns at ss in a scratch block run of 2026-12-19, schematic, not kept).
-The column draws a peak of 44 mA from vdd while it does so at tt, 26 mA at ss and 56 mA at ff (wake bench in the CI run of 2026-12-20 at 09:23 UTC, extracted core).
-Size your vdd network for that peak.
+When pd falls, a small switch in the header starts the gated rail at a limited current, and the main switch follows once the rail is most of the way up.
+The rail carries 6.3 pF of decap and about 3 pF of its loads, and it is within 1% of vdd 2.9 ns (ff) to 4.1 ns (ss) after pd falls, ahead of the second falling clock edge that releases the sequencer.
+The peak current from vdd during the wake-up is at most 14.3 mA, at ff (performance table below).
+These figures come from the wake and wakeheld benches in the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c).
+A tile of sixteen columns that wake together draws sixteen times that peak, so size the vdd network of the tile for it.
+
+Idle current
+------------
+
+While the column is awake and not converting, the reset switch is closed and the comparator's two inverters sit at their trip point, so they draw a class-A current from the gated rail.
+The pd_hold flops' clock gate on vaon also keeps switching with clk.
+A wake-up costs the charge that fills the gated rail and its decap, so power-down saves energy only when the column stays idle for longer than the break-even time below.
+Raise pd whenever the column will be idle for longer than that at your corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdd current (µA)
+     - vaon current (µA)
+     - Idle power (µW)
+     - Wake-up energy (pJ)
+     - Break-even idle time (ns)
+   * - tt
+     - 194.8
+     - 11.7
+     - 371.8
+     - 28.9
+     - 78
+   * - ss
+     - 39.6
+     - 10.5
+     - 81.1
+     - 22.9
+     - 282
+   * - ff
+     - 597.0
+     - 13.1
+     - 1208
+     - 35.0
+     - 29
+   * - sf
+     - 143.9
+     - 10.5
+     - 250.1
+     - 23.4
+     - 94
+   * - fs
+     - 70.8
+     - 10.3
+     - 131.5
+     - 23.0
+     - 175
+
+Each figure comes from ``signoff sim signoff/pavic.toml idle --corner C`` at commit 1cd596b on 2026-12-20, with the row banks, the header and the core extracted from their layouts and the clock running at 160 MHz, and the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c) gave the same figures.
+The bench wakes the column from a long power-down, leaves the reset closed with no start, and averages both rails' current over 100 ns from 50 ns after pd falls.
+The wake-up energy is the energy drawn from both rails between pd falling and that window, less the idle power over the same time, and the break-even time is the wake-up energy divided by the idle power.
 
 Curves
 ------
 
 Each plot is drawn by ``benches/plot.py`` or ``benches/plot_layout.py`` (``make plots``) from the run named in its title.
-The core (capacitor array, reset switch and comparator) is simulated from its drawn layout, extracted with capacitance only, and the bitcells, drivers and header from their schematics with estimated wire loads.
+The plots from runs of commit 1e9f4cb and earlier have the core (capacitor array, reset switch and comparator) extracted from its drawn layout with capacitance only, and the row banks and header as schematics with estimated wire loads, which is how the column was built then.
 The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), sf (1.62 V, 85 C) and fs (1.62 V, 0 C).
 
 Transfer
@@ -140,19 +194,45 @@ Active power
 The power is that of both rails at tt with one conversion every eight clocks at 160 MHz, with the sequencer simulated as its synthesized kit cells in transistors.
 The lower plot gives the energy of each conversion, from one start edge to the next.
 
-Core layout
-~~~~~~~~~~~
+Layout
+~~~~~~
 
 .. image:: core_layout.png
 
-The capacitor array, reset switch and comparator are drawn as one cell of 80.8 × 44.5 µm (3597 µm² by ``signoff run signoff/pavic_core.toml`` in the CI run of 2026-12-20 at 09:23 UTC).
-The 49 units of the array sit in a 7 × 7 common-centroid grid inside a ring of 32 dummy units tied to vss, and the comparator sits to its right, with fg crossing on met4.
-The plate pins bp0 to bp7, rst and vss are on the bottom edge, bp8 to bp15, cb0 and ob on the top edge, and cb1 to cb4 on the left edge.
+Three blocks are drawn, each by its own script in ``layout/``, and each is extracted and simulated in place of its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (µm)
+     - Area (µm²)
+     - Content
+   * - pavic_core
+     - 80.8 × 44.5
+     - 3597
+     - capacitor array, reset switch, comparator
+   * - pavic_rows, placed twice
+     - 45.8 × 14.25
+     - 653
+     - eight row slices (bitcell, row driver, word-line gate, clamp) and the bitline drivers
+   * - pavic_header
+     - 135.0 × 30.6
+     - 4131
+     - small and main switch, gate drivers, pd_hold flops, 6.3 pF decap
+
+The areas are those of the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c).
+In the core, the 49 units of the array sit in a 7 × 7 common-centroid grid inside a ring of 32 dummy units tied to vss, and the comparator sits to its right, with fg crossing on met4.
+The core's plate pins bp0 to bp7, rst and vss are on its bottom edge, bp8 to bp15, cb0 and ob on its top edge, and cb1 to cb4 on its left edge.
+Each row bank steps one slice eight times at a 5.1 µm pitch with its row plates on the edge that faces the core, and keeps the vaon n-well of its bitcells apart from the vddg n-wells of its drivers.
+The blocks are joined by the hand-written netlist of the column with estimated wires, because the column is not yet drawn as one cell.
 
 Performance
 -----------
 
-The figures come from the CI run of 2026-12-20 at 09:23 UTC (.ci/run on a clean clone of commit 8f0ba72), with the core extracted and the other blocks as schematics, except the model's figures, which are marked.
+The figures come from the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c), with the core, the row banks and the header extracted and the plate drivers and kit cells as netlists, except the model's figures, which are marked.
+The limits of the wake-up peak and the idle current are the project's own, and the others are the specification's.
+The droop is vdd less the lowest gated rail from each E0 until its code is read, in the convert bench.
 
 .. list-table::
    :header-rows: 1
@@ -185,27 +265,62 @@ The figures come from the CI run of 2026-12-20 at 09:23 UTC (.ci/run on a clean 
      - 0
      - 0
      - 0
-   * - Peak vdd current at wake-up (mA)
-     - 
-     - 43.9
-     - 26.0
-     - 56.3
-     - 30.7
-     - 35.3
+   * - Wrong codes, start held high through the wake-up
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Peak vdd current at wake-up, start 10 ns after pd (mA)
+     - 20
+     - 11.2
+     - 6.7
+     - 14.3
+     - 7.6
+     - 9.0
+   * - Peak vdd current at wake-up, start held high (mA)
+     - 20
+     - 11.2
+     - 6.7
+     - 14.3
+     - 7.6
+     - 9.0
+   * - Gated rail within 1% of vdd after pd falls (ns)
+     -
+     - 3.19
+     - 4.14
+     - 2.93
+     - 3.96
+     - 3.56
+   * - Gated rail's largest droop during conversions (mV)
+     -
+     - 9.6
+     - 7.9
+     - 12.0
+     - 8.9
+     - 8.0
+   * - Current from vdd, awake and idle (µA)
+     - 1000
+     - 194.8
+     - 39.6
+     - 597.0
+     - 143.9
+     - 70.8
    * - Power-down current, both rails (nA)
      - 200
-     - 3.6
-     - 3.4
-     - 7.4
-     - 5.0
-     - 3.0
+     - 1.3
+     - 0.9
+     - 18.5
+     - 2.2
+     - 0.9
    * - Stored node's distance from its rail in power-down (%)
      - 10
-     - 0.000005
-     - 0.00001
-     - 0.000008
-     - 0.00003
-     - 0.000005
+     - 0.0004
+     - 0.0005
+     - 0.0005
+     - 0.0005
+     - 0.0004
    * - Comparator error after reset, worst of 30 mismatch samples (step)
      - 0.3
      - 0.090
@@ -228,7 +343,7 @@ The figures come from the CI run of 2026-12-20 at 09:23 UTC (.ci/run on a clean 
      - 0.001
      - 0.002
    * - Floating-node step, transistors (mV)
-     - 
+     -
      - 31.1
      - 28.3
      - 33.8
@@ -265,19 +380,19 @@ At tt alone:
      - 0
    * - Active power of both rails at 20 M conversions per second (µW)
      - 600
-     - 420.5
+     - 437.6
    * - Of which the sequencer, in transistors (µW)
      -
-     - 79.2
+     - 79.0
    * - Energy per conversion (pJ)
      -
-     - 21.0
+     - 21.9
    * - Sequencer, flow estimate at 160 MHz from the routed netlist (µW)
      -
      - 175.1
 
 The power bench simulates the sequencer as its synthesized kit cells, whose netlists carry no wiring or junction capacitance, so its share is the lower of the two sequencer figures.
-With the flow's estimate in its place the column would draw about 516 µW.
+With the flow's estimate in its place the column would draw about 534 µW.
 
 At ss with a 200 MHz clock, start to done took 36.3 ns with no wrong code, a stretch figure of the specification (the rule on clk above still applies).
 Every count from 0 to 16 converted without error at each of the five corners in the transfer plot's runs (``make transfer-corners`` at commit 1e9f4cb).

@@ -305,3 +305,18 @@ reltol = 1e-5 made each power-down run three to five times slower, and at tt, wh
 The error lay in averaging the sampled supply current, whose mA-level kicks do not cancel exactly between samples, and not in the simulation.
 The power-down and header benches now integrate each rail's charge in the simulator itself, through a current-controlled source into a capacitor, so the kicks cancel step by step.
 At the default reltol and a 100 ps cap that read 18.69 nA at ff, where the sampled average gave -7.6 nA, and 1.28 nA at tt, with each half of the window within 0.05 nA of the whole; at reltol = 1e-5 it read 18.56 nA at ff.
+
+Offset bench above half the bisection's time
+--------------------------------------------
+
+The offset bench's search that tests 0 first and steps outward by 1/16 step (commit d8078ff) still took 65.5% of the seven-pass bisection's CPU time in paired runs, because every decision needs a whole 27 ns trial and a trip within 1/16 step of 0 still took five passes.
+Guessing each trip from x1 − x2 just before the latch fires, and testing the edge of the guessed grid cell, brought it to 50.2% and then 51.1% (commits f106d51 and c81b7ab).
+The guess after a low decision at ss misses by 2 to 5 grid steps, because x2 is still recovering from the forced decision, and a 70 ps step cap in the search passes, which reached 44.9%, moved 34 of 90 figures by one grid step.
+Taking the slope of x1 − x2 from the supply and using the chord of two passes only when they lie within four grid steps of each other brought the bench to 47.8% (commit 00b2a0c), with every figure within one grid step of the previous bench (see Offset bench search in the design notes).
+
+Power bench at the run-time aim
+-------------------------------
+
+In the CI run of 2026-12-20 at 22:02 UTC (.ci/run on a clean clone of commit d7bb9e9) the power bench took 599.6 s with eight runs sharing the cores, against a 10-minute aim for any single run.
+Its first 94 ns wrote the 16 weights through the sequencer's kit cells in transistors before the measured window.
+The weights are now stored by initial condition, and the zero weights are still written through the same cells after the window, which gave 437.60 µW against 437.71 µW and took the run to 511 s in the CI run of 2026-12-20 at 22:45 UTC (commit 09a7f2c).

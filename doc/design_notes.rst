@@ -875,52 +875,62 @@ The harness feeds the sequencer from the gated rail through the 0 V source vsequ
      - 32 back-to-back writes, eight conversions with counts 0, 1, 7, 8, 9, 15, 16 and 0, start one period ahead of its edge, a changed just after each done
      - all five
      - 5
-     - up to 130
+     - up to 188
    * - transfer
      - every count from 0 to 16, then pattern 0x5A3C written and read back by 16 one-hot conversions
      - tt
      - 1
-     - 314
+     - 533
    * - wake
      - gated rail and fg at 0 V, pd falls 1.5 ns before a falling edge, start 10 ns later, count 15, peak vdd current printed
      - all five
      - 5
-     - up to 21
+     - up to 29
+   * - wakeheld
+     - as wake, with pd falling 1 ns before the falling edge and start held high through the wake-up, the sequencer in kit cells
+     - all five
+     - 5
+     - up to 36
+   * - idle
+     - wake-up from a long power-down, then the reset closed with no start, both rails averaged over 100 ns
+     - all five
+     - 5
+     - up to 50
    * - powerdown
      - pd high, clk at 160 MHz, cells holding 0xC3A5, gated rail at 0 V, average from 100 to 200 ns
      - all five, and ff with vaon at 1.62 V
      - 6
-     - up to 116
+     - up to 48
    * - offset
      - core alone, test plate searched after a low and after a high decision in two to eight passes, guided by x1 − x2, then one latch-delay pass (see Offset bench search)
      - all five, 30 samples each
      - 150
-     - up to 15
+     - up to 17
    * - reset
      - core alone, reset from fg at 0 V and at Vg, from ±16.5-step residuals, and a one-unit step with the reset closed
      - all five, and tt, ss, ff in the core's configuration
      - 8
-     - up to 22
+     - up to 25
    * - power
-     - nine conversions of seeded random patterns, one every eight clocks (20 MS/s), then counts 16 and 15, with the sequencer in transistors
+     - weights stored by initial condition, nine conversions of seeded random patterns, one every eight clocks (20 MS/s), then the zero weights written to 1 and counts 16 and 15, with the sequencer in transistors
      - tt
      - 1
-     - 420
+     - 511
    * - fast
      - the convert stimulus at 200 MHz
      - ss
      - 1
-     - 83
+     - 167
    * - pdwrite
      - row 3 written last, pd raised 1 ns after the next rising edge for 40 ns, then read back
      - tt, fs
      - 2
-     - up to 50
+     - up to 89
    * - model
      - block runs of one unit and of the comparator's input stage, and two transients of the core at trial 8 (see Model)
      - all five
      - 5
-     - up to 6
+     - up to 7
    * - logic
      - the sequencer's self-checking testbench in Icarus, on the RTL and on the synthesized netlist
      - none
@@ -930,13 +940,22 @@ The harness feeds the sequencer from the gated rail through the 0 V source vsequ
      - the sequencer through the stock OpenROAD flow, then its timing, antenna check and power (see Sequencer flow)
      - none (its own slow and fast libraries)
      - 1
-     - 107
+     - 132
+   * - rows
+     - extracted row bank alone, pattern 0xA5 and its complement written back to back and read at the row plates (see Weight rows)
+     - all five, in the row bank's configuration
+     - 5
+     - up to 42
+   * - header
+     - extracted header alone in power-down, clock running
+     - tt, ss, ff, in the header's configuration
+     - 3
+     - up to 11
 
-The times are from the CI run of 2026-12-20 at 09:23 UTC (.ci/run on a clean clone of commit 8f0ba72), with eight runs sharing eight cores, taken from the files that each run wrote in the build tree (from its first to its last).
-The offset bench's time is from its own runs at commit 00b2a0c (see Offset bench search), on a host shared with other jobs.
-The whole of .ci/run took 18.8 minutes and 99 CPU-minutes, including the planted faults (50 s for the three of the column's configuration) and the drawn core's checks.
-The offset bench takes 56 of those CPU-minutes and the power bench is the longest single run.
-The earlier CI run of 2026-12-20 at 04:29 UTC (commit 0a4fd29) took 146 CPU-minutes for fewer benches, with the offset bench at 89 CPU-minutes, so the host's speed varies between runs by about a third.
+The times are from the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c), with eight runs sharing eight cores, each from the run's command file to the last file it wrote in the build tree.
+The whole of .ci/run took 18.7 minutes and 92 CPU-minutes (5391 s of user and 108 s of system time), including the planted faults and the three drawn blocks' configurations.
+The runs of the column's configuration add up to 84 minutes, of which the offset bench's 150 runs take 28, the convert bench's five 15, and the transfer and power benches, the two longest single runs, 8.9 and 8.5.
+The CI run of 2026-12-20 at 22:02 UTC on a clean clone of commit d7bb9e9, whose power bench still wrote its weights, took 20.0 minutes and 94 CPU-minutes, with the power bench at 599.6 s (see Power).
 
 ``make transfer-corners`` runs the transfer bench at every corner, one after another, for the datasheet's transfer plot.
 At commit 1e9f4cb on 2026-12-20 it gave no wrong code in the 33 conversions of any corner, with start to done at most 44.93 (tt), 45.03 (ss), 44.92 (ff), 44.96 (sf) and 44.99 ns (fs), and took about 5 minutes a corner.

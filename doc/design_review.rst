@@ -4,7 +4,9 @@ Design review
 The plan of the PAVIC column was reviewed twice before and during the first build.
 The first review worked concrete cases through the plan by reading and arithmetic and found eleven faults (R1 to R11), each of which changed the plan.
 A second reading of the plan and the specification found four more cases (S1 to S4), and a review of the first build found three (C1 to C3).
+The build that met the whole specification was reviewed from its netlists, decks and runs (D1 to D5), and the plan's section on drawing the weight rows and the header was reviewed by reading and arithmetic (B1 to B5).
 This table keeps each finding with its failing case, its severity, the fix, the test or run that covers it, and whether that run passes now.
+D4 and B2 to B5 belong to the threshold mode, the column drawn as one macro and the tile, and are added with them.
 
 Unless a row says otherwise, "passes" refers to the CI run of 2026-12-20 at 09:23 UTC (.ci/run on a clean clone of commit 8f0ba72), at the corners given.
 Its analog figures are simulated with the core extracted from its layout and the other blocks as schematics with wire-load estimates, so they are marked "extracted".
@@ -147,4 +149,38 @@ Figures from the CI run of 2026-12-19 at 22:39 UTC (.ci/run on a clean clone of 
      - The generator is removed and the .sch files are the source. The comparator is redrawn by hand with wires along its signal path, and its netlist was compared device by device with the generated one (49 devices, names, nodes, models and sizes identical) before the later resizing.
      - LVS of the drawn core against the schematic netlist in pavic_core's configuration.
      - yes: 99 devices and 29 ports match
-
+   * - D1
+     - CI took nearly its 30-minute aim on a slower host
+     - major
+     - A clean-clone .ci/run of commit f3074e0 on another host of this kind took 28.9 minutes and 159 CPU-minutes, of which the offset bench's 150 runs took 88 CPU-minutes. Every drawn block adds its own checks.
+     - The offset bench searches each trip outward from 0 on its 1/128-step grid in place of a seven-pass bisection, steps its test plate with ``alter`` and bypasses unchanged devices. Each pass also guesses the trip from x1 − x2 just before the latch fires and tests the edge of the guessed grid cell, so the decisions alone still place the trip. The offset bench now takes 47.8% of the bisection's CPU time in paired runs (46% at tt to 57% at ss), with every figure within one grid step (0.0078 step) of the previous bench and the worst error of each corner unchanged (see Offset bench search in the design notes). The power bench stores its weights by initial condition, which took 94 ns off its 744 ns run.
+     - The whole of .ci/run on a clean clone, with its wall and CPU time (see Benches in the design notes).
+     - yes: 18.7 minutes and 92 CPU-minutes for the whole of .ci/run on 8 cores in the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c), with the transfer bench the longest single run at 533 s and the power bench at 511 s
+   * - D2
+     - The datasheet gave no idle current
+     - major
+     - Awake with the reset closed and no conversion, inv1 and inv2 sit at their trip point, and a scratch deck drew 39 µA (ss) to 590 µA (ff) from vdd, most of the active power at tt.
+     - The idle bench wakes the column, leaves the reset closed and averages both rails over 100 ns. It prints the wake-up energy and the break-even idle time, which the datasheet gives at every corner, and the project row idle_current bounds the vdd current at 1 mA at every corner.
+     - idle at every corner. ``signoff sim signoff/pavic.toml idle --corner C`` at commit 1cd596b on 2026-12-20 gave 39.6 µA (ss) to 597.0 µA (ff) from vdd, 371.8 µW at tt, and a break-even time of 29 ns (ff) to 282 ns (ss).
+     - yes: idle_current 597.0 µA worst (ff) in the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c)
+   * - D3
+     - The wake-up current would add up across a tile
+     - major
+     - The header charged 38 pF and drew 26 mA (ss) to 56 mA (ff) from vdd at wake-up, so sixteen columns would draw about 0.9 A.
+     - The drawn header starts the rail through a small switch (11 fingers of 10/0.15 µm) and turns the main switch on through a long pull-down, and the decap is 6.3 pF, which holds the droop near 12 mV at ff (see B1).
+     - wake and wakeheld at every corner, with the project rows wake_peak_current and wake_held_peak_current at 20 mA.
+     - yes: peak 14.3 mA worst (ff) in both cases, 6.7 mA at ss, and no wrong code at any corner in the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c)
+   * - D5
+     - Most schematics were device grids joined by labels
+     - minor
+     - Six of the seven schematics could not be read as circuits.
+     - The row slice, the row bank, the header, the capacitor array and the core's top sheet are drawn with wires along their signal paths, as the comparator was. The plate driver is not drawn yet and keeps its grid until the column is drawn as one macro.
+     - LVS of the row banks, the header and the core against their schematic netlists in their own configurations.
+     - yes: SIGNOFF PASS on pavic_core, pavic_rows and pavic_header in the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c)
+   * - B1
+     - The wake-current limit mixed corners
+     - critical
+     - A limiter set to 20 mA at ff leaves about 9 mA at ss, where 38 pF at 1.62 V would then take 7 to 10 ns, after pd_hold's earliest release at 6.25 ns.
+     - The small switch sets the peak at ff, the main switch's gate is lowered by a long device whose current spreads least over the corners, the decap is cut from 38 pF to 6.3 pF, and the wake bench checks the rail's settling at ss. A second wake case holds start high, so that the conversion starts at the first edge that pd_hold allows.
+     - wake and wakeheld at every corner: peak current, time to 1% of vdd, and wrong codes.
+     - yes: peak 14.3 mA at ff, gated rail within 1% of vdd after 4.14 ns at ss (pd_hold falls 6.25 ns or more after pd), no wrong code with start held high at any corner, in the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c)

@@ -29,39 +29,47 @@ Every analog block uses the kit's 1.8 V devices and its MIM capacitor, and the c
 
 ## Results
 
-Both sign-off configurations end in `SIGNOFF PASS`, and `signoff/pending` is empty.
-The figures below come from the CI run of 2026-12-20 at 09:23 UTC (.ci/run on a clean clone of commit 8f0ba72).
-The core (capacitor array, reset switch and comparator) is simulated from its drawn layout, extracted with Magic (capacitance only), and the bitcells, drivers and header from their schematics with estimated wire loads.
+Every sign-off configuration (the column, and the drawn core, row bank and header on their own) ends in `SIGNOFF PASS`.
+`signoff/pending` lists only the column drawn as one macro, which is not built yet.
+The figures below come from the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c).
+The core (capacitor array, reset switch and comparator), the two row banks and the header are simulated from their drawn layouts, extracted with Magic (capacitance only), and the plate drivers and the kit cells from their netlists, with estimated wires between the blocks.
 Where a row gives one figure, it is the worst over the corners named.
 The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), sf (1.62 V, 85 C) and fs (1.62 V, 0 C).
 
-| row | limit | result | corners | core |
+| row | limit | result | corners | simulated |
 |---|---|---|---|---|
-| wrong codes, counts 0, 1, 7, 8, 9, 15, 16 | 0 | 0 | all five | extracted |
-| every count 0 to 16 and a read-back | 0 errors | 0 | tt | extracted |
-| start to done, 160 MHz | 50 ns | 45.0 ns | all five, worst ss | extracted |
-| wrong codes 10 ns after wake-up | 0 | 0 | all five | extracted |
-| power-down current | 200 nA | 7.4 nA | all five, worst ff | extracted, powered down |
-| stored node's distance from its rail in power-down | 10% | 0.00003% | all five | extracted, powered down |
-| comparator error after reset | 0.3 step | 0.238 step | all five, 30 mismatch samples each, worst ss | extracted, alone |
-| reset overshoot, one-unit step | 10% | 1.1% | all five, worst fs | extracted, alone |
-| reset settling error | 0.05 step | 0.024 step | all five, worst ss | extracted, alone |
-| reset settling error, core configuration | 0.05 step | 0.024 step | tt, ss, ff, worst ss | extracted, alone |
-| active power at 20 MS/s, column and sequencer in transistors | 600 uW | 420.5 uW, 79.2 uW of it in the sequencer | tt | extracted |
-| model's floating-node step against the transistors' | 10% | 0.39% | all five, worst ss | extracted, against the model |
-| logic testbench failures and unknown outputs, RTL and netlist | 0 | 0 and 0 | none | none |
-| sequencer flow: routing and antenna violations | 0 | 0 | its own slow and fast libraries | routed |
-| sequencer flow: setup and hold slack at 200 MHz, 5% derate | 0 ns | 0.008 ns and 0.141 ns | its own slow and fast libraries | routed |
-| wrong codes in the power bench | 0 | 0 | tt | extracted |
-| power-down right after a write, read back | 0 | 0 | tt, fs | extracted |
-| power-down current, vaon 1.62 V and vdd 1.98 V | 200 nA | 8.5 nA | ff | extracted, powered down |
+| wrong codes, counts 0, 1, 7, 8, 9, 15, 16 | 0 | 0 | all five | column |
+| every count 0 to 16 and a read-back | 0 errors | 0 | tt | column |
+| start to done, 160 MHz | 50 ns | 45.0 ns | all five, worst ss | column |
+| wrong codes 10 ns after wake-up | 0 | 0 | all five | column |
+| power-down current | 200 nA | 18.5 nA | all five, worst ff | column, powered down |
+| stored node's distance from its rail in power-down | 10% | 0.0005% | all five | column, powered down |
+| comparator error after reset | 0.3 step | 0.238 step | all five, 30 mismatch samples each, worst ss | core alone |
+| reset overshoot, one-unit step | 10% | 1.1% | all five, worst fs | core alone |
+| reset settling error | 0.05 step | 0.024 step | all five, worst ss | core alone |
+| active power at 20 MS/s, column and sequencer in transistors | 600 uW | 437.6 uW, 79.0 uW of it in the sequencer | tt | column |
+| model's floating-node step against the transistors' | 10% | 0.39% | all five, worst ss | core alone, against the model |
+| logic testbench failures and unknown outputs, RTL and netlist | 0 | 0 and 0 | none | sequencer |
+| sequencer flow: routing and antenna violations | 0 | 0 | its own slow and fast libraries | routed sequencer |
+| sequencer flow: setup and hold slack at 200 MHz, 5% derate | 0 ns | 0.006 ns and 0.140 ns | its own slow and fast libraries | routed sequencer |
+| wrong codes in the power bench | 0 | 0 | tt | column |
+| power-down right after a write, read back | 0 | 0 | tt, fs | column |
+| power-down current, vaon 1.62 V and vdd 1.98 V | 200 nA | 17.7 nA | ff | column, powered down |
+| peak current from vdd at wake-up, start 10 ns after pd | 20 mA | 14.3 mA | all five, worst ff | column |
+| peak current from vdd at wake-up, start held high | 20 mA | 14.3 mA | all five, worst ff | column |
+| wrong codes, start held high through the wake-up | 0 | 0 | all five | column |
+| current from vdd, awake and idle with the reset closed | 1 mA | 597 uA | all five, worst ff | column |
+| bits read wrong after a pattern and its complement are written | 0 | 0 | all five | row bank alone |
+| header's power-down current, clock running | 200 nA | 16.9 nA | tt, ss, ff, worst ff | header alone |
+| reset settling error, core configuration | 0.05 step | 0.025 step | tt, ss, ff, worst ss | core alone |
 | stretch: code-error probability | 1000 ppm | no error in 100,000 random pairs at any corner, so below 10 ppm | all five | model |
-| stretch: start to done at 200 MHz | 40 ns | 36.3 ns, no wrong code | ss | extracted |
+| stretch: start to done at 200 MHz | 40 ns | 36.3 ns, no wrong code | ss | column |
 
-The drawn core signs off in its own configuration: no DRC error in KLayout's deck or in Magic's full rules, an LVS match of 99 devices and 29 ports, and the reset settling row on the extracted core alone.
-All four planted faults were caught: the offset plate fed from the wrong phase (wake bench), one row unit drawn larger than the others (model bench), the SAR keep rule inverted (logic testbench), and a unit of cb3 wired to cb2 in the layout script (LVS).
-The flow's own power estimate for the routed sequencer is 175.1 µW at 160 MHz, more than twice the 79.2 µW of the power bench, whose kit cell netlists carry no wiring or junction capacitance (see the design notes, Power).
-With the flow's figure in place of the bench's, the column and sequencer would draw about 516 µW.
+The rows on peak wake-up current, the held-start wake-up, idle current and the power bench's codes are the project's own, beside the specification's.
+Each drawn block passes DRC in KLayout's deck and Magic's full rules, whose density and antenna rules signoff does not run on these blocks, and matches its schematic in LVS: the core (3597 µm²), the row bank (653 µm²) and the header (4131 µm²).
+All five planted faults were caught: the offset plate fed from the wrong phase (wake bench), one row unit drawn larger than the others (model bench), the SAR keep rule inverted (logic testbench), a unit of cb3 wired to cb2 in the core's layout script (LVS), and two activation pins swapped in the row bank's layout script (LVS).
+Awake and idle, the column draws 81 µW (ss) to 1208 µW (ff), because the comparator's inverters sit at their trip point, so power-down saves energy once the column would idle for longer than 29 ns (ff) to 282 ns (ss) (see the datasheet, Idle current).
+The flow's own power estimate for the routed sequencer is 175.1 µW at 160 MHz, more than twice the power bench's 79.0 µW, whose kit cell netlists carry no wiring or junction capacitance (see the design notes, Power).
 At 200 MHz the sequencer meets its timing at the kit's hot slow library only, so the datasheet specifies clk up to 160 MHz.
 
 ## Use
@@ -81,7 +89,7 @@ Build everything from source, run the project's own tests and every sign-off con
 make test
 ```
 
-Draw the core (capacitor array, reset switch and comparator) into `build/layout/pavic_core.gds`:
+Draw the core (capacitor array, reset switch and comparator), the bank of eight row slices and the header into `build/layout/`:
 
 ```
 make layout
@@ -103,11 +111,11 @@ make flow
 |---|---|
 | xschem/ | leaf schematics and symbols |
 | spice/ | the hand-written column, the sequencer's cosimulation subcircuit and its wrapper in kit cells |
-| layout/ | the core's layout script, for Magic |
+| layout/ | one Magic script for each drawn block: the core, the row bank and the header |
 | rtl/, tb/ | the sequencer, its testbench and cosimulation wrapper |
 | model/ | the floating-node model and its command bench |
 | flow/ | the sequencer's OpenROAD flow script, its configuration and constraints |
 | benches/ | ngspice decks, their stimulus generator, measurement script and plot scripts |
-| signoff/ | the sign-off configurations of the column and the drawn core, the locked limits copies and the pending list |
+| signoff/ | the sign-off configurations of the column and of each drawn block, the locked limits copies and the pending list |
 | doc/ | datasheet, design review table, design notes and failures, plots |
 | tests/ | unit tests, bench stimuli in cases/, planted faults in faults/ |
