@@ -106,8 +106,8 @@ set prev_eff1 = 9
 set prev_eff2 = 9
 
 * The zero of x1 - x2 lies above the trip by a median of 0.7 to 0.9 grid step in trial 2 at
-* tt, ff and sf, so trial 2 starts with a bias of 0.6 grid step. Each decision that contradicts a guess moves the bias by
-* one grid step, doubled while it keeps going the same way.
+* tt, ff and sf, so trial 2 starts with a bias of 0.6 grid step. Each decision that
+* contradicts a guess moves the bias by one grid step, doubled while it keeps going the same way.
 set bias1 = 0
 set bias2 = 0.0046875
 set kick1 = 0.0078125
@@ -192,7 +192,8 @@ repeat 12
       end
     else
       if abs($mid1) > $far1
-        set far1 = "$mid1"
+        let far = abs($mid1)
+        set far1 = "$&far"
         let step = abs(fg_strobe - $fg_zero) / abs($mid1)
         set step = "$&step"
       end
