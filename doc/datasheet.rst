@@ -90,7 +90,7 @@ The clock may keep running in power-down, because the pd_hold flops see a clock 
 code and done are held low by isolation gates on vaon.
 
 When pd falls, a small switch in the header starts the gated rail at a limited current, and the main switch follows once the rail is most of the way up.
-The rail carries 6.3 pF of decap and about 3 pF of its loads, and it is within 1% of vdd 2.9 ns (ff) to 4.1 ns (ss) after pd falls, ahead of the second falling clock edge that releases the sequencer.
+The rail carries 6.3 pF of decap and about 3 pF of its loads (scratch copies of the wake bench on 2026-12-20, see the design notes, Header), and it is within 1% of vdd 2.9 ns (ff) to 4.1 ns (ss) after pd falls, ahead of the second falling clock edge that releases the sequencer.
 The peak current from vdd during the wake-up is at most 14.3 mA, at ff (performance table below).
 These figures come from the wake and wakeheld benches in the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c).
 A tile of sixteen columns that wake together draws sixteen times that peak, so size the vdd network of the tile for it.
@@ -217,11 +217,11 @@ Three blocks are drawn, each by its own script in ``layout/``, and each is extra
      - 653
      - eight row slices (bitcell, row driver, word-line gate, clamp) and the bitline drivers
    * - pavic_header
-     - 135.0 × 30.6
+     - 135.7 × 30.4
      - 4131
      - small and main switch, gate drivers, pd_hold flops, 6.3 pF decap
 
-The areas are those of the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c).
+The areas are those of the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c), and the sizes are the bounding boxes of the GDS files that ``make layout`` wrote at commit fa953bf, read with KLayout.
 In the core, the 49 units of the array sit in a 7 × 7 common-centroid grid inside a ring of 32 dummy units tied to vss, and the comparator sits to its right, with fg crossing on met4.
 The core's plate pins bp0 to bp7, rst and vss are on its bottom edge, bp8 to bp15, cb0 and ob on its top edge, and cb1 to cb4 on its left edge.
 Each row bank steps one slice eight times at a 5.1 µm pitch with its row plates on the edge that faces the core, and keeps the vaon n-well of its bitcells apart from the vddg n-wells of its drivers.

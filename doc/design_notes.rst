@@ -389,7 +389,7 @@ With 1.4 ns the flow missed setup by 19 ps on an unrelated path, the ctl3 output
 Layout
 ~~~~~~
 
-The header is 135.0 × 30.6 µm (4131 µm², ``make layout`` at commit 044212f).
+The header is 135.7 × 30.4 µm (4131 µm², the bounding box of the GDS that ``make layout`` wrote at commit fa953bf, read with KLayout).
 The pd_hold row of kit cells lies along the bottom on vaon, with a tap cell at each end, and its metal3 tracks carry pd and clk in from the left edge and pd_hold out at the right.
 Above it a substrate tap runs under the NMOS band: the NMOS gate drivers and MPD at the left and the decap under the main switch, its stripes joined by one metal1 bar to vss and its gates by another to vddg.
 The PMOS band on top shares one n-well on vdd with a tap strip along its top edge, 14.6 µm from the row's vaon n-well (the kit's n-well spacing is 1.27 µm).

@@ -159,14 +159,14 @@ Figures from the CI run of 2026-12-19 at 22:39 UTC (.ci/run on a clean clone of 
    * - D2
      - The datasheet gave no idle current
      - major
-     - Awake with the reset closed and no conversion, inv1 and inv2 sit at their trip point, and a scratch deck drew 39 µA (ss) to 590 µA (ff) from vdd, most of the active power at tt.
+     - Awake with the reset closed and no conversion, inv1 and inv2 sit at their trip point, and a scratch deck on a clean clone of commit f3074e0 drew 39 µA (ss) to 590 µA (ff) from vdd, most of the active power at tt.
      - The idle bench wakes the column, leaves the reset closed and averages both rails over 100 ns. It prints the wake-up energy and the break-even idle time, which the datasheet gives at every corner, and the project row idle_current bounds the vdd current at 1 mA at every corner.
      - idle at every corner. ``signoff sim signoff/pavic.toml idle --corner C`` at commit 1cd596b on 2026-12-20 gave 39.6 µA (ss) to 597.0 µA (ff) from vdd, 371.8 µW at tt, and a break-even time of 29 ns (ff) to 282 ns (ss).
      - yes: idle_current 597.0 µA worst (ff) in the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c)
    * - D3
      - The wake-up current would add up across a tile
      - major
-     - The header charged 38 pF and drew 26 mA (ss) to 56 mA (ff) from vdd at wake-up, so sixteen columns would draw about 0.9 A.
+     - The header charged 38 pF and drew 26 mA (ss) to 56 mA (ff) from vdd at wake-up (wake bench in the CI run of 2026-12-20 at 09:23 UTC, commit 8f0ba72), so sixteen columns would draw about 0.9 A.
      - The drawn header starts the rail through a small switch (11 fingers of 10/0.15 µm) and turns the main switch on through a long pull-down, and the decap is 6.3 pF, which holds the droop near 12 mV at ff (see B1).
      - wake and wakeheld at every corner, with the project rows wake_peak_current and wake_held_peak_current at 20 mA.
      - yes: peak 14.3 mA worst (ff) in both cases, 6.7 mA at ss, and no wrong code at any corner in the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c)

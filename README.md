@@ -65,7 +65,7 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), sf (1.62 
 | stretch: code-error probability | 1000 ppm | no error in 100,000 random pairs at any corner, so below 10 ppm | all five | model |
 | stretch: start to done at 200 MHz | 40 ns | 36.3 ns, no wrong code | ss | column |
 
-The rows on peak wake-up current, the held-start wake-up, idle current and the power bench's codes are the project's own, beside the specification's.
+The rows on power-down after a write, power-down current with vaon at 1.62 V, peak wake-up current, the held-start wake-up, idle current and the power bench's codes are the project's own, and the row bank's and the header's rows come from those blocks' own limits.
 Each drawn block passes DRC in KLayout's deck and Magic's full rules, whose density and antenna rules signoff does not run on these blocks, and matches its schematic in LVS: the core (3597 µm²), the row bank (653 µm²) and the header (4131 µm²).
 All five planted faults were caught: the offset plate fed from the wrong phase (wake bench), one row unit drawn larger than the others (model bench), the SAR keep rule inverted (logic testbench), a unit of cb3 wired to cb2 in the core's layout script (LVS), and two activation pins swapped in the row bank's layout script (LVS).
 Awake and idle, the column draws 81 µW (ss) to 1208 µW (ff), because the comparator's inverters sit at their trip point, so power-down saves energy once the column would idle for longer than 29 ns (ff) to 282 ns (ss) (see the datasheet, Idle current).
