@@ -320,3 +320,11 @@ Power bench at the run-time aim
 In the CI run of 2026-12-20 at 22:02 UTC (.ci/run on a clean clone of commit d7bb9e9) the power bench took 599.6 s with eight runs sharing the cores, against a 10-minute aim for any single run.
 Its first 94 ns wrote the 16 weights through the sequencer's kit cells in transistors before the measured window.
 The weights are now stored by initial condition, and the zero weights are still written through the same cells after the window, which gave 437.60 µW against 437.71 µW and took the run to 511 s in the CI run of 2026-12-20 at 22:45 UTC (commit 09a7f2c).
+
+Transfer bench over the single-run aim
+--------------------------------------
+
+The transfer bench took 646 s in the CI run of 2026-12-20 at 23:17 UTC (.ci/run on a clean clone of commit 554d216), over the 10-minute aim for any single run, where the run at 22:45 UTC on the same host had taken 533 s with the same deck.
+The whole run was slower by about a sixth (106 against 92 CPU-minutes), so the host's speed, not the deck, moved.
+Its 267 clocks are already back-to-back conversions of seven clocks, and storing the first 16 weights by initial condition, as the power bench now does, would take off only 6%.
+No fix is in yet, and the aim stands in signoff/pending.

@@ -955,6 +955,7 @@ The harness feeds the sequencer from the gated rail through the 0 V source vsequ
 The times are from the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c), with eight runs sharing eight cores, each from the run's command file to the last file it wrote in the build tree.
 The whole of .ci/run took 18.7 minutes and 92 CPU-minutes (5391 s of user and 108 s of system time), including the planted faults and the three drawn blocks' configurations.
 The runs of the column's configuration add up to 84 minutes, of which the offset bench's 150 runs take 28, the convert bench's five 15, and the transfer and power benches, the two longest single runs, 8.9 and 8.5.
+The CI run of 2026-12-20 at 23:17 UTC on a clean clone of commit 554d216, whose benches differ only in the offset bench's printed step, took 20.8 minutes and 106 CPU-minutes on the same host, with every row's figure unchanged, and its transfer run took 646 s, over the 10-minute aim for a single run (see the design failures).
 The CI run of 2026-12-20 at 22:02 UTC on a clean clone of commit d7bb9e9, whose power bench still wrote its weights, took 20.0 minutes and 94 CPU-minutes, with the power bench at 599.6 s (see Power).
 
 ``make transfer-corners`` runs the transfer bench at every corner, one after another, for the datasheet's transfer plot.

@@ -155,7 +155,7 @@ Figures from the CI run of 2026-12-19 at 22:39 UTC (.ci/run on a clean clone of 
      - A clean-clone .ci/run of commit f3074e0 on another host of this kind took 28.9 minutes and 159 CPU-minutes, of which the offset bench's 150 runs took 88 CPU-minutes. Every drawn block adds its own checks.
      - The offset bench searches each trip outward from 0 on its 1/128-step grid in place of a seven-pass bisection, steps its test plate with ``alter`` and bypasses unchanged devices. Each pass also guesses the trip from x1 − x2 just before the latch fires and tests the edge of the guessed grid cell, so the decisions alone still place the trip. The offset bench now takes 47.8% of the bisection's CPU time in paired runs (46% at tt to 57% at ss), with every figure within one grid step (0.0078 step) of the previous bench and the worst error of each corner unchanged (see Offset bench search in the design notes). The power bench stores its weights by initial condition, which took 94 ns off its 744 ns run.
      - The whole of .ci/run on a clean clone, with its wall and CPU time (see Benches in the design notes).
-     - yes: 18.7 minutes and 92 CPU-minutes for the whole of .ci/run on 8 cores in the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c), with the transfer bench the longest single run at 533 s and the power bench at 511 s
+     - partly: 18.7 minutes and 92 CPU-minutes for the whole of .ci/run on 8 cores in the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c), with the transfer bench the longest single run at 533 s and the power bench at 511 s. The CI run at 23:17 UTC on the same host (commit 554d216) took 20.8 minutes and 106 CPU-minutes, and its transfer run took 646 s, over the 10-minute aim for a single run, so that aim stands in signoff/pending
    * - D2
      - The datasheet gave no idle current
      - major
