@@ -15,6 +15,8 @@ READ_DELAY_NS = 1.0
 # Gated-rail decap of the header (20 units of 0.315 pF), for the decap current estimate
 DECAP_PF = 6.3
 SETTLED_SHARE = 0.99
+# A wake case that names the phase of pd against the clock at the pins must hold it this closely
+PIN_LEAD_TOLERANCE_NS = 0.02
 
 
 # Scale of the power-down bench's charge integrators, whose node reads each rail's charge
@@ -294,7 +296,7 @@ def wake_figures(table, expected, vdd):
     """Codes, peak vdd current, settling and the lowest gated rail over the wake cases, one column each."""
     if not expected.get("cases"):
         raise MeasureError("no wake case")
-    results, peaks, settles, lowest = [], [], [], []
+    results, peaks, settles, lowest, leads = [], [], [], [], []
     for case in expected["cases"]:
         suffix = case["suffix"]
         names = ["v(start)", "v(done)", "i(vvdd)", "v(vddg)"] + [f"v(code{b})" for b in range(CODE_BITS)]
@@ -310,11 +312,33 @@ def wake_figures(table, expected, vdd):
         settles.append(settle_ns(view, case["release_ns"], case["conversions"][0]["e0_ns"], vdd))
         lowest.append(rail_lowest(view, found, expected["period_ns"]))
         print(f"measure: wake case '{suffix}', peak {peaks[-1]:.3f} mA, vddg within 1% after {settles[-1]:.3f} ns")
+        if "pd_lead_ns" in case:
+            leads.append(pd_lead_ns(table, case, suffix, vdd))
     figures = code_figures(results)
     figures["peak_vdd_ma"] = worst(peaks)
     figures["vddg_settle_ns"] = worst(settles)
     figures["vddg_min_v"] = worst(lowest, larger_is_worse=False)
+    if leads:
+        figures["pd_lead_ns"] = worst(leads)
     return figures
+
+
+def pd_lead_ns(table, case, suffix, vdd):
+    """Time from pd falling to the next falling clock edge at the column's pins, which must be the case's."""
+    time = column(table, "time")
+    release = case["release_ns"] * 1e-9
+    pd_falls = crossings(time, column(table, f"v(pd{suffix})"), vdd / 2, False, release - 1e-9)
+    if not pd_falls:
+        raise MeasureError(f"pd does not fall near {case['release_ns']} ns")
+    clock_falls = crossings(time, column(table, f"v(clk{suffix})"), vdd / 2, False, pd_falls[0])
+    if not clock_falls:
+        raise MeasureError("no falling clock edge after pd falls")
+    lead = (clock_falls[0] - pd_falls[0]) * 1e9
+    print(f"measure: wake case '{suffix}', pd falls {lead:.3f} ns before a falling clock edge at the pins")
+    if abs(lead - case["pd_lead_ns"]) > PIN_LEAD_TOLERANCE_NS:
+        raise MeasureError(f"pd falls {lead:.3f} ns before the clock edge at the pins, "
+                           f"not the case's {case['pd_lead_ns']} ns")
+    return lead
 
 
 def print_figures(figures):
@@ -332,7 +356,7 @@ def environment_volts(name):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["convert", "fast", "transfer", "power", "powerdown", "wake", "pdwrite",
-                                          "idle", "wakeheld"])
+                                          "idle", "wakeheld", "wakeedge"])
     parser.add_argument("--table", help="wrdata file (default: BENCH.dat in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     try:
@@ -348,7 +372,7 @@ def main(argv=None):
             figures = powerdown_figures(table, expected, environment_volts("SIGNOFF_VAON"))
         elif args.bench == "idle":
             figures = idle_figures(table, expected, vdd, environment_volts("SIGNOFF_VAON"))
-        elif args.bench in ("wake", "wakeheld"):
+        elif args.bench in ("wake", "wakeheld", "wakeedge"):
             figures = wake_figures(table, expected, vdd)
         else:
             figures = printed_code_figures(table, expected, vdd)

@@ -223,7 +223,7 @@ def stored_weights(line, weights, column="xcolumn"):
         line.initial.append(f".ic v({q})={{vaon*{bit}}} v({qb})={{vaon*{1 - bit}}}")
 
 
-def write_wake_case(line, release, weights, notes):
+def write_wake_case(line, release, weights, notes, pd_lead_ns=None):
     # Start from a long power-down, cells holding their weights and the gated rail and fg at 0 V
     stored_weights(line, weights)
     line.initial.append(".ic v(vddg)=0 v(fg)=0")
@@ -232,6 +232,8 @@ def write_wake_case(line, release, weights, notes):
     (CASES / f"stimulus_{line.name}.spice").write_text("\n".join(lines) + "\n")
     case = {"suffix": "", "release_ns": release, "window_ns": [release, release + 10.0],
             "conversions": line.conversions}
+    if pd_lead_ns is not None:
+        case["pd_lead_ns"] = pd_lead_ns
     expected = {"generator": "benches/stimulus.py", "bench": line.name, "period_ns": line.period,
                 "stop_ns": stop_ns, "weights": weights, "cases": [case],
                 "notes": notes + ["peak supply current taken over 10 ns from pd falling"]}
@@ -265,6 +267,26 @@ def wake_bench():
     write_wake_case(held, late, weights,
                     [f"pd falls at {late} ns with start high from {release - 1.0} ns to {e0 + period + SETTLE_NS} ns, "
                      "so the conversion begins at E0 or one period later"])
+
+
+def wake_edge_bench():
+    # Release pd 0.625 ns before a falling edge at the column's pins, the latest release at 160 MHz for
+    # which the rising edge 10 ns after pd must take start, so that edge must count towards pd_hold
+    period = 6.25
+    weights = [0 if row == 5 else 1 for row in range(ROWS)]
+    falling = FIRST_EDGE_NS + period + period / 2
+    lead = 0.625
+    # A level change starts its edge at the given time, and the clock's crossing is centred on its edge
+    release = falling - lead - EDGE_NS / 2
+    line = Timeline("wakeedge", period, pd_release_ns=release)
+    e0 = falling + period / 2 + period
+    # Raise start 0.5 ns after the rising edge before E0, where pd_hold is still high
+    line.convert([1] * ROWS, weights, start_ns=e0 - period + SETTLE_NS)
+    line.idle(2)
+    write_wake_case(line, release, weights,
+                    [f"pd falls {lead} ns before the falling clock edge at {falling} ns at the column's pins, "
+                     f"and start is taken at E0 {e0} ns, 10 ns after pd"],
+                    pd_lead_ns=lead)
 
 
 def idle_bench():
@@ -339,6 +361,8 @@ def main():
     power_bench()
     print("stimulus: wake and wakeheld")
     wake_bench()
+    print("stimulus: wakeedge")
+    wake_edge_bench()
     print("stimulus: idle")
     idle_bench()
     print("stimulus: pdwrite")

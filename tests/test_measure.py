@@ -547,3 +547,35 @@ def test_wakeheld_command_reads_its_own_table(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert measure.main(["wakeheld"]) == 1
     assert "wakeheld.dat" in capsys.readouterr().err
+
+
+def edge_table(path, pd_fall_ns, clock_fall_ns):
+    """pd falling at pd_fall_ns and the clock high until clock_fall_ns, each with a 20 ps edge."""
+    times = sorted({0.0, 40e-9} | {(t + d) * 1e-9 for t in (pd_fall_ns, clock_fall_ns) for d in (-0.01, 0.01)})
+    rows = []
+    for t in times:
+        pd = VDD * min(1.0, max(0.0, (pd_fall_ns * 1e-9 + 0.01e-9 - t) / 0.02e-9))
+        clock = VDD * min(1.0, max(0.0, (clock_fall_ns * 1e-9 + 0.01e-9 - t) / 0.02e-9))
+        rows.append([t, pd, clock])
+    write_table(path, ["v(pd)", "v(clk)"], rows)
+    return measure.read_table(path)
+
+
+def test_pd_lead_known_answer(tmp_path):
+    print("measure: pd falling at 20 ns and the clock at 20.63 ns read as a 0.63 ns lead")
+    table = edge_table(tmp_path / "t.dat", 20.0, 20.63)
+    case = {"release_ns": 19.98, "pd_lead_ns": 0.625}
+    assert measure.pd_lead_ns(table, case, "", VDD) == pytest.approx(0.63, abs=1e-6)
+
+
+@pytest.mark.parametrize("clock_fall_ns", [20.6, 20.65, 30.0])
+def test_pd_lead_away_from_its_case_fails(tmp_path, clock_fall_ns):
+    table = edge_table(tmp_path / "t.dat", 20.0, clock_fall_ns)
+    with pytest.raises(measure.MeasureError):
+        measure.pd_lead_ns(table, {"release_ns": 19.98, "pd_lead_ns": 0.625}, "", VDD)
+
+
+def test_pd_lead_needs_a_clock_edge_after_pd(tmp_path):
+    table = edge_table(tmp_path / "t.dat", 20.0, 19.0)
+    with pytest.raises(measure.MeasureError):
+        measure.pd_lead_ns(table, {"release_ns": 19.98, "pd_lead_ns": 0.625}, "", VDD)
