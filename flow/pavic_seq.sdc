@@ -29,8 +29,8 @@ set_input_delay -clock clk -clock_fall -min 0.6 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -max 2.14 [get_ports cmp]
 
 # Asynchronous reset
-# The drawn header's flops release pd_hold 0.55 ns (ff) to 1.33 ns (ss) after a falling edge in the wake
-# bench, so the release is timed for recovery and removal.
+# The drawn header's flops release pd_hold 0.57 ns (ff) to 1.35 ns (ss) after a falling edge in the wake
+# and wakeedge benches, so the release is timed for recovery and removal.
 set_input_transition 0.1 [get_ports pd_hold]
 set_input_delay -clock clk -clock_fall -min 0.3 [get_ports pd_hold]
 set_input_delay -clock clk -clock_fall -max 1.35 [get_ports pd_hold]

@@ -78,7 +78,7 @@ proc port_label {name layer x1 y1 x2 y2} {
 
 # Kit cells of the pd_hold row, left to right, with their offsets in the row
 proc draw_row {} {
-    set cells {tapvpwrvgnd_1 0.0 inv_2 0.46 and2_1 1.84 dfrtn_1 4.14 dfrtn_1 13.34 inv_4 22.54 tapvpwrvgnd_1 24.84}
+    set cells {tapvpwrvgnd_1 0.0 inv_2 0.46 nor2_2 1.84 nor2_2 4.14 dfrtn_1 6.44 dfrtn_1 15.64 inv_4 24.84 tapvpwrvgnd_1 27.14}
     set index 0
     foreach {cell x} $cells {
         box values [format %.3fum $x] 0um [format %.3fum $x] 0um
@@ -87,40 +87,45 @@ proc draw_row {} {
         incr index
     }
 
-    # Set the met3 tracks: pdb low, clock and q2 in the middle, pd and q1 high
-    set t1 0.7; set t2 1.7; set t3 2.4
+    # Set the met3 tracks: pdb low, clock and q2 in the middle, pd and q1 high, clkg above the row
+    set t1 0.7; set t2 1.7; set t3 2.4; set t4 3.1
 
     # Land every pin on metal2 and drop or lift it to its track.
     # The D pad of each flop sits low, under the flop's own metal1 at 1.075 um.
     foreach {net x y track} [list \
-        pd 0.73 1.2 $t3  pdb 1.19 1.185 $t1  clk 2.14 1.2 $t2  pdb 3.005 1.2 $t1 \
-        clkg 3.93 1.2 $t2  clkg 4.405 1.3 $t2  q1 13.145 1.12 $t3  clkg 13.605 1.3 $t2 \
-        q1 14.985 0.75 $t3  q2 22.345 1.12 $t2  q2 23.04 1.2 $t2  pd_hold 24.58 1.2 $t2] {
+        pd 0.73 1.2 $t3  pdb 1.19 1.185 $t1  pd 2.29 1.175 $t3  clk 3.205 1.175 $t2 \
+        pd 5.505 1.175 $t3  clkg 6.17 1.175 $t4  clkg 6.705 1.3 $t4  q1 15.445 1.12 $t3 \
+        clkg 15.905 1.3 $t4  q1 17.285 0.75 $t3  q2 24.645 1.12 $t2  q2 25.34 1.2 $t2  pd_hold 26.88 1.2 $t2] {
         pin_stack $x $y
         hb metal2 [expr {$x - 0.13}] [expr {min($y, $track)}] [expr {$x + 0.13}] [expr {max($y, $track)}]
         via2 $x $track
     }
 
+    # Join clkn from the first NOR's output to the second NOR's input on metal1
+    mcon 3.87 1.175
+    mcon 4.59 1.175
+    hb metal1 3.74 1.015 4.72 1.335
+
     # Take both resets from the flops' own metal1
-    foreach x {11.33 20.53} {
+    foreach x {13.63 22.83} {
         via1 $x 1.12
         hb metal2 [expr {$x - 0.13}] $t1 [expr {$x + 0.13}] 1.12
         via2 $x $t1
     }
 
     # Tie the first flop's D to vaon
-    pin_stack 5.785 0.75
-    hb metal2 5.655 0.75 5.915 2.72
-    via1 5.785 2.72
+    pin_stack 8.085 0.75
+    hb metal2 7.955 0.75 8.215 2.72
+    via1 8.085 2.72
 
     # Run the tracks
-    hb metal3 1.02 [expr {$t1 - 0.17}] 20.7 [expr {$t1 + 0.17}]
-    hb metal3 3.76 [expr {$t2 - 0.17}] 13.775 [expr {$t2 + 0.17}]
-    hb metal3 14.23 [expr {$t2 - 0.17}] 23.21 [expr {$t2 + 0.17}]
-    hb metal3 12.975 [expr {$t3 - 0.17}] 15.155 [expr {$t3 + 0.17}]
-    hb metal3 -0.8 [expr {$t3 - 0.17}] 0.9 [expr {$t3 + 0.17}]
-    hb metal3 -0.8 [expr {$t2 - 0.17}] 2.31 [expr {$t2 + 0.17}]
-    hb metal3 24.41 [expr {$t2 - 0.17}] 26.3 [expr {$t2 + 0.17}]
+    hb metal3 1.02 [expr {$t1 - 0.17}] 23.0 [expr {$t1 + 0.17}]
+    hb metal3 -0.8 [expr {$t2 - 0.17}] 3.375 [expr {$t2 + 0.17}]
+    hb metal3 14.23 [expr {$t2 - 0.17}] 25.51 [expr {$t2 + 0.17}]
+    hb metal3 26.71 [expr {$t2 - 0.17}] 28.6 [expr {$t2 + 0.17}]
+    hb metal3 -0.8 [expr {$t3 - 0.17}] 5.675 [expr {$t3 + 0.17}]
+    hb metal3 15.275 [expr {$t3 - 0.17}] 17.455 [expr {$t3 + 0.17}]
+    hb metal3 6.0 [expr {$t4 - 0.17}] 16.075 [expr {$t4 + 0.17}]
 
     # Lift pdb at 10.2 um and q2 at 14.4 um towards the drivers
     via2 10.2 $t1
@@ -259,17 +264,17 @@ proc draw_all {} {
     draw_header
 
     # Tie the row's ground rail to the substrate tap
-    hb metal1 0.0 -0.24 25.3 0.24
-    hb metal1 25.5 -0.24 25.9 4.2
-    hb metal1 25.3 -0.24 25.9 0.24
+    hb metal1 0.0 -0.24 27.6 0.24
+    hb metal1 27.8 -0.24 28.2 4.2
+    hb metal1 27.6 -0.24 28.2 0.24
 
     # Label the ports in the schematic's order
     port_label vdd metal2 40.0 25.0 41.0 26.0
     port_label vddg metal2 40.0 19.5 41.0 20.5
     port_label pd metal3 -0.8 2.23 -0.3 2.57
     port_label clk metal3 -0.8 1.53 -0.3 1.87
-    port_label pd_hold metal3 25.8 1.53 26.3 1.87
-    port_label vaon metal1 0.0 2.48 25.3 2.96
+    port_label pd_hold metal3 28.1 1.53 28.6 1.87
+    port_label vaon metal1 0.0 2.48 27.6 2.96
     port_label vss metal1 30.0 3.8 31.0 4.2
 }
 

@@ -13,16 +13,27 @@ C {devices/opin.sym} -150 -200 0 0 {name=p5 lab=pd_hold}
 C {devices/iopin.sym} -1500 -460 0 0 {name=p6 lab=vaon}
 C {devices/iopin.sym} -1500 -420 0 0 {name=p7 lab=vss}
 T {pd_hold flops on vaon, kit cells in one row} -1500 -360 0 0 0.3 0.3 {}
-T {inv_2: pdb drives the switch gate drivers, the clock gate and both resets} -1500 60 0 0 0.2 0.2 {}
+T {inv_2: pdb drives the switch gate drivers and both resets, which it releases after clkg's glitch at a release with clk low has passed} -1500 60 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_2.sym} -1340 0 0 0 {name=xpdb VGND=vss VNB=vss VPB=vaon VPWR=vaon prefix=sky130_fd_sc_hd__}
 N -1500 0 -1380 0 {lab=pd}
 N -1300 0 -1200 0 {lab=pdb}
 C {devices/lab_wire.sym} -1250 0 0 0 {name=l1 lab=pdb}
-T {and2_1 clock gate: the flops see no clock in power-down} -1220 -300 0 0 0.2 0.2 {}
-C {sky130_stdcells/and2_1.sym} -1100 -200 0 0 {name=xgate VGND=vss VNB=vss VPB=vaon VPWR=vaon prefix=sky130_fd_sc_hd__}
-N -1500 -220 -1160 -220 {lab=clk}
-N -1200 0 -1200 -180 {lab=pdb}
-N -1200 -180 -1160 -180 {lab=pdb}
+T {Clock gate, clkg = clk and not pd: both NORs are held low by pd, so the flops see no clock in power-down.} -1480 -140 0 0 0.2 0.2 {}
+T {pd opens the gate in one stage and the clock closes it in two, so a falling edge 0.3 ns after pd at the pins counts at ss.} -1480 -120 0 0 0.2 0.2 {}
+T {xclkn nor2_2, pd on A at vaon: the clock's PMOS only joins the stack's middle node to the held output,} -1480 -100 0 0 0.2 0.2 {}
+T {so clk draws nothing from vaon in power-down; x2 so that clkn rises fast and cuts clkg's glitch when pd falls with clk low} -1480 -80 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_2.sym} -1280 -200 0 0 {name=xclkn VGND=vss VNB=vss VPB=vaon VPWR=vaon prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -1340 -220 0 0 {name=l18 lab=pd}
+N -1500 -220 -1400 -220 {lab=clk}
+N -1400 -220 -1400 -180 {lab=clk}
+N -1400 -180 -1340 -180 {lab=clk}
+N -1220 -200 -1190 -200 {lab=clkn}
+N -1190 -200 -1190 -220 {lab=clkn}
+N -1190 -220 -1160 -220 {lab=clkn}
+C {devices/lab_wire.sym} -1190 -210 0 0 {name=l20 lab=clkn}
+T {nor2_2: x2 for a fast rise into both flops' clock pins} -1160 -280 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_2.sym} -1100 -200 0 0 {name=xgate VGND=vss VNB=vss VPB=vaon VPWR=vaon prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -1160 -180 0 0 {name=l19 lab=pd}
 N -1040 -200 -950 -200 {lab=clkg}
 N -950 -200 -890 -200 {lab=clkg}
 C {devices/lab_wire.sym} -1000 -200 0 0 {name=l2 lab=clkg}
