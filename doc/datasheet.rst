@@ -79,8 +79,8 @@ You must observe the following rules. The benches and the sequencer's testbench 
      - The sequencer is idle again at that edge and takes start as at any idle edge.
    * - pd may rise only after the rising edge that follows the rising edge that registered the last write.
      - The word line of a write is high in the low phase after its registering edge. A pd that rises earlier clamps the word line and the weight keeps its old value.
-   * - After pd falls, start and write are taken from the first rising edge that follows the second falling edge of clk. A request at an earlier edge is ignored and leaves the weights unchanged. At 160 MHz a request given 10 ns or more after pd falls is therefore taken.
-     - pd_hold holds the sequencer in reset until the second full falling edge after pd falls, while the gated rail settles.
+   * - After pd falls, start and write are taken from the first rising edge that follows the second falling edge of clk. A falling edge less than 0.3 ns after pd falls at the pins may go uncounted, and the request is then taken one period later. A request at an earlier edge is ignored and leaves the weights unchanged. At 160 MHz a request given 10 ns or more after pd falls is therefore taken.
+     - pd_hold holds the sequencer in reset until the second full falling edge after pd falls, while the gated rail settles. The edge that must count for a request 10 ns after pd at 160 MHz falls 0.625 ns or more after pd.
 
 Power-down
 ----------
@@ -91,9 +91,12 @@ code and done are held low by isolation gates on vaon.
 
 When pd falls, a small switch in the header starts the gated rail at a limited current, and the main switch follows once the rail is most of the way up.
 The rail carries 6.3 pF of decap and about 3 pF of its loads (scratch copies of the wake bench on 2026-12-20, see the design notes, Header), and it is within 1% of vdd 2.9 ns (ff) to 4.1 ns (ss) after pd falls, ahead of the second falling clock edge that releases the sequencer.
-The peak current from vdd during the wake-up is at most 14.3 mA, at ff (performance table below).
-These figures come from the wake and wakeheld benches in the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c).
+The peak current from vdd during the wake-up is at most 14.4 mA, at ff (performance table below).
 A tile of sixteen columns that wake together draws sixteen times that peak, so size the vdd network of the tile for it.
+
+The pd_hold flops count the falling edges of clk through a gate that pd opens in one stage, so an edge that falls 0.30 ns or more after pd at the column's pins counts at every corner, and one 0.25 ns after pd is missed at ss.
+The wakeedge bench releases pd 0.625 ns before a falling edge and takes start at the rising edge 10 ns after pd, and converts right at every corner.
+These figures come from the wake, wakeheld and wakeedge benches at every corner with the header of commit d2ace99 (``signoff sim`` on 2026-12-21), and the edge figures from copies of the wakeedge run deck with pd moved.
 
 Idle current
 ------------
@@ -113,37 +116,37 @@ Raise pd whenever the column will be idle for longer than that at your corner.
      - Wake-up energy (pJ)
      - Break-even idle time (ns)
    * - tt
-     - 194.8
-     - 11.7
-     - 371.8
+     - 195.3
+     - 14.4
+     - 377.5
      - 28.9
-     - 78
+     - 77
    * - ss
-     - 39.6
-     - 10.5
-     - 81.1
+     - 39.5
+     - 12.6
+     - 84.5
      - 22.9
-     - 282
+     - 271
    * - ff
      - 597.0
-     - 13.1
-     - 1208
-     - 35.0
+     - 16.4
+     - 1215
+     - 35.1
      - 29
    * - sf
-     - 143.9
-     - 10.5
-     - 250.1
+     - 144.1
+     - 12.8
+     - 254.2
      - 23.4
-     - 94
+     - 92
    * - fs
-     - 70.8
-     - 10.3
-     - 131.5
+     - 70.4
+     - 13.0
+     - 135.2
      - 23.0
-     - 175
+     - 170
 
-Each figure comes from ``signoff sim signoff/pavic.toml idle --corner C`` at commit 1cd596b on 2026-12-20, with the row banks, the header and the core extracted from their layouts and the clock running at 160 MHz, and the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c) gave the same figures.
+Each figure comes from ``signoff sim signoff/pavic.toml idle --corner tt,ss,ff,sf,fs`` with the header of commit d2ace99 on 2026-12-21, with the row banks, the header and the core extracted from their layouts and the clock running at 160 MHz.
 The bench wakes the column from a long power-down, leaves the reset closed with no start, and averages both rails' current over 100 ns from 50 ns after pd falls.
 The wake-up energy is the energy drawn from both rails between pd falling and that window, less the idle power over the same time, and the break-even time is the wake-up energy divided by the idle power.
 
@@ -221,7 +224,7 @@ Three blocks are drawn, each by its own script in ``layout/``, and each is extra
      - 4131
      - small and main switch, gate drivers, pd_hold flops, 6.3 pF decap
 
-The areas are those of the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c), and the sizes are the bounding boxes of the GDS files that ``make layout`` wrote at commit fa953bf, read with KLayout.
+The areas are those of the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c), and the sizes are the bounding boxes of the GDS files that ``make layout`` wrote at commit fa953bf, read with KLayout; the header's redrawn row at commit d2ace99 left its size and area unchanged.
 In the core, the 49 units of the array sit in a 7 × 7 common-centroid grid inside a ring of 32 dummy units tied to vss, and the comparator sits to its right, with fg crossing on met4.
 The core's plate pins bp0 to bp7, rst and vss are on its bottom edge, bp8 to bp15, cb0 and ob on its top edge, and cb1 to cb4 on its left edge.
 Each row bank steps one slice eight times at a 5.1 µm pitch with its row plates on the edge that faces the core, and keeps the vaon n-well of its bitcells apart from the vddg n-wells of its drivers.
@@ -231,7 +234,8 @@ Performance
 -----------
 
 The figures come from the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c), with the core, the row banks and the header extracted and the plate drivers and kit cells as netlists, except the model's figures, which are marked.
-The limits of the wake-up peak and the idle current are the project's own, and the others are the specification's.
+The rows on wake-up, idle current and power-down come from ``signoff sim`` of those benches at every corner with the header of commit d2ace99 on 2026-12-21, after its clock gate changed (see the design notes, Header), and so do the power figures at tt below.
+The limits of the wake-up peak, the wake-up at 0.625 ns before an edge and the idle current are the project's own, and the others are the specification's.
 The droop is vdd less the lowest gated rail from each E0 until its code is read, in the convert bench.
 
 .. list-table::
@@ -265,6 +269,13 @@ The droop is vdd less the lowest gated rail from each E0 until its code is read,
      - 0
      - 0
      - 0
+   * - Wrong codes, pd 0.625 ns before a falling edge, start at the rising edge 10 ns after pd
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - Wrong codes, start held high through the wake-up
      - 0
      - 0
@@ -275,8 +286,8 @@ The droop is vdd less the lowest gated rail from each E0 until its code is read,
    * - Peak vdd current at wake-up, start 10 ns after pd (mA)
      - 20
      - 11.2
-     - 6.7
-     - 14.3
+     - 6.8
+     - 14.4
      - 7.6
      - 9.0
    * - Peak vdd current at wake-up, start held high (mA)
@@ -285,14 +296,14 @@ The droop is vdd less the lowest gated rail from each E0 until its code is read,
      - 6.7
      - 14.3
      - 7.6
-     - 9.0
+     - 8.9
    * - Gated rail within 1% of vdd after pd falls (ns)
      -
-     - 3.19
+     - 3.21
      - 4.14
-     - 2.93
-     - 3.96
-     - 3.56
+     - 2.90
+     - 3.94
+     - 3.54
    * - Gated rail's largest droop during conversions (mV)
      -
      - 9.6
@@ -302,18 +313,18 @@ The droop is vdd less the lowest gated rail from each E0 until its code is read,
      - 8.0
    * - Current from vdd, awake and idle (µA)
      - 1000
-     - 194.8
-     - 39.6
+     - 195.3
+     - 39.5
      - 597.0
-     - 143.9
-     - 70.8
+     - 144.1
+     - 70.4
    * - Power-down current, both rails (nA)
      - 200
-     - 1.3
-     - 0.9
-     - 18.5
-     - 2.2
-     - 0.9
+     - 1.0
+     - 0.8
+     - 18.4
+     - 1.8
+     - 0.7
    * - Stored node's distance from its rail in power-down (%)
      - 10
      - 0.0004
@@ -380,19 +391,20 @@ At tt alone:
      - 0
    * - Active power of both rails at 20 M conversions per second (µW)
      - 600
-     - 437.6
+     - 441.9
    * - Of which the sequencer, in transistors (µW)
      -
-     - 79.0
+     - 79.2
    * - Energy per conversion (pJ)
      -
-     - 21.9
+     - 22.1
    * - Sequencer, flow estimate at 160 MHz from the routed netlist (µW)
      -
      - 175.1
 
 The power bench simulates the sequencer as its synthesized kit cells, whose netlists carry no wiring or junction capacitance, so its share is the lower of the two sequencer figures.
-With the flow's estimate in its place the column would draw about 534 µW.
+The power figures come from ``signoff sim signoff/pavic.toml power --corner tt`` with the header of commit d2ace99 on 2026-12-21, and the others from the CI run named above.
+With the flow's estimate in its place the column would draw about 538 µW.
 
 At ss with a 200 MHz clock, start to done took 36.3 ns with no wrong code, a stretch figure of the specification (the rule on clk above still applies).
 Every count from 0 to 16 converted without error at each of the five corners in the transfer plot's runs (``make transfer-corners`` at commit 1e9f4cb).

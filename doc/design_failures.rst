@@ -328,3 +328,11 @@ The transfer bench took 646 s in the CI run of 2026-12-20 at 23:17 UTC (.ci/run 
 The whole run was slower by about a sixth (106 against 92 CPU-minutes), so the host's speed, not the deck, moved.
 Its 267 clocks are already back-to-back conversions of seven clocks, and storing the first 16 weights by initial condition, as the power bench now does, would take off only 6%.
 No fix is in yet, and the aim stands in signoff/pending.
+
+Wake-up edge lost at ss
+-----------------------
+
+The header's clock gate for the pd_hold flops was an and2_1 enabled by pdb, which also drives the switch gate drivers and rose 0.34 ns after pd at ss in the drawn header.
+A falling clock edge up to about 0.75 ns after pd then gave the first flop no pulse, or one too short to take, so pd_hold fell a period late and a start at the rising edge 10 ns after pd was ignored (wakeedge bench at ss on commit a4fc9a4: no conversion, 1 wrong code).
+The wake and wakeheld benches release pd 1.5 and 1 ns before a falling edge, so no bench had brought pd that close to an edge.
+The gate is now two NORs that pd opens in one stage, and an edge 0.30 ns after pd counts at every corner (copies of the wakeedge run deck at commit d2ace99, see Clock gate in the design notes).

@@ -298,7 +298,7 @@ Its ports are those of the first build: vdd, vddg, pd, clk, pd_hold, vaon and vs
      - 1/0.15 µm
      - holds vddg at vss while pd is high
    * - kit cells on vaon
-     - inv_2, and2_1, two dfrtn_1, inv_4
+     - inv_2, two nor2_2, two dfrtn_1, inv_4
      - pdb, clock gate, the two falling-edge pd_hold flops reset by pd, pd_hold driver
 
 Turn-on
@@ -316,6 +316,20 @@ A limiter built from the kit's devices spreads over the corners as its devices d
 One-device runs at Vgs = Vds = vdd of each corner (scratch decks on 2026-12-20, not kept) gave a saturation current ratio between ff and ss of 2.2 for pfet_01v8_hvt at L = 0.15 µm, 1.6 for nfet_01v8 at L = 0.15 µm and 1.33 at L = 1 µm, which is why the main gate's pull-down is long.
 The small switch sets the peak at every corner, and it was sized for a peak well under 20 mA at ff so that ss still settles within 1% in about 4 ns, ahead of pd_hold's earliest fall at 6.25 ns.
 
+Clock gate
+~~~~~~~~~~
+
+The pd_hold flops count the falling edges of clkg = clk AND NOT pd, which two nor2_2 cells on vaon form: clkn = NOR(pd, clk) and clkg = NOR(clkn, pd).
+Both NORs are held low while pd is high, so neither they nor the flops switch with the clock in power-down.
+pd drives the first NOR's A input, whose PMOS sits at vaon, so the clock's PMOS only joins the stack's middle node to the held output.
+With the clock on A instead, the clock's coupling into that node drew 51 nA (first NOR a nor2_1) and 85 nA (a nor2_2) from the rails at ff in the header bench, against 17 nA for the header as built (scratch decks of the extracted header with the gate spliced in from the kit's own cell netlists, 2026-12-21).
+
+When pd falls with clk high, clkg rises one gate after pd and falls two gates after clk, so a falling edge soon after pd still gives the first flop a pulse that it takes.
+When pd falls with clk low, clkg glitches until clkn rises, for about 70 ps, while both flops are still in reset: pdb, loaded by the switch gate drivers, is halfway up 0.19 ns after pd at ff, and the glitch is over 0.11 ns after pd, with its peak at 1.06 V.
+Header-alone sweeps of pd against a falling edge in 50 ps steps count the edge from 0.10 ns after pd at ff, 0.15 ns at tt and sf, 0.20 ns at fs and 0.25 ns at ss, and over a whole period in 0.25 ns steps pd_hold never falls before the second falling edge after pd and falls at it from 0.25 ns on, at every corner (scratch decks on the header extracted at commit d2ace99, pd and clk driven through 200 Ω and 50 Ω as in the column benches with 100 fF on clk, 2026-12-21).
+In the column, copies of the wakeedge run deck with pd moved count an edge 0.30 ns after pd at every corner and miss one 0.25 ns after pd at ss (same day and commit).
+The earlier gate, an and2_1 enabled by pdb, missed edges up to about 0.75 ns after pd at ss (see the design failures).
+
 Decap
 ~~~~~
 
@@ -329,9 +343,9 @@ With the loads' own 3.1 pF the rail then takes about 9 pF per volt, against 30 t
 Figures
 ~~~~~~~
 
-The wake bench runs two columns, each from a long power-down with vddg and fg at 0 V: one with pd falling 1.5 ns before a falling clock edge and start 10 ns later, and one with pd falling 1 ns before that edge and start already high, so that the conversion begins on the first rising edge after pd_hold falls.
-The second column's sequencer runs as kit cells in transistors on its own gated rail, because d_cosim loads only one instance per run, and its vdd current therefore includes the sequencer's.
-The bench prints the peak vdd current over 10 ns from pd falling (wake.peak_vdd_ma), the time after which vddg stays within 1% of vdd (wake.vddg_settle_ns) and the lowest gated rail from each E0 until its code is read (wake.vddg_min_v), each the worst of the two columns.
+Three benches wake the column from a long power-down with vddg and fg at 0 V, each with the cosimulated sequencer: wake with pd falling 1.5 ns before a falling clock edge and start 10 ns later, wakeheld with pd falling 1 ns before that edge and start already high, so that the conversion begins on the first rising edge after pd_hold falls, and wakeedge with pd falling 0.625 ns before a falling edge at the column's pins and start taken at the rising edge 10 ns after pd.
+At 160 MHz that is the latest phase for which the falling edge after pd must count, and the bench checks the phase at the pins to 20 ps.
+Each prints the peak vdd current over 10 ns from pd falling (peak_vdd_ma), the time after which vddg stays within 1% of vdd (vddg_settle_ns) and the lowest gated rail from E0 until the code is read (vddg_min_v).
 The convert, transfer, fast, power and pdwrite benches print the same lowest gated rail over their conversions.
 
 .. list-table::
@@ -344,44 +358,44 @@ The convert, transfer, fast, power and pdwrite benches print the same lowest gat
      - Droop, convert (mV)
      - Header alone in power-down (nA)
    * - tt
-     - 11.3
-     - 3.17
-     - 10.4
+     - 11.2
+     - 3.21
+     - 9.7
      - not run
-     - 0.22
+     - 0.76
    * - ss
-     - 6.7
-     - 4.15
-     - 8.5
+     - 6.8
+     - 4.14
+     - 7.9
      - 8.6
-     - 0.52
+     - 0.56
    * - ff
      - 14.4
-     - 2.91
-     - 12.7
+     - 2.90
+     - 12.1
      - 12.4
-     - 15.6
+     - 16.8
    * - sf
      - 7.6
-     - 3.93
-     - 9.6
+     - 3.94
+     - 9.0
      - not run
      - not run
    * - fs
      - 9.0
-     - 3.55
-     - 8.5
+     - 3.54
+     - 8.0
      - not run
      - not run
 
-The wake figures come from ``signoff sim signoff/pavic.toml wake --corner ss,ff -j 2`` at commit 044212f and from the same command at tt, sf and fs at commit a31d97b, on 2026-12-20, with the header extracted; every run gave no wrong code in either column.
-The convert figures come from ``signoff sim signoff/pavic.toml convert --corner ss,ff -j 2`` at commit a31d97b, with no wrong code and start to done at 45.03 ns (ss) and 44.90 ns (ff).
-The header-alone figures come from ``signoff run signoff/pavic_header.toml -j 2`` at commit a31d97b, which ended in SIGNOFF PASS.
-The whole column in power-down (``signoff sim signoff/pavic.toml powerdown --corner ff -j 2``, commit a31d97b) draws 19.4 nA, and 18.5 nA with vaon at 1.62 V, with every stored node within 0.001% of its rail, and the pdwrite bench at tt (same commit) gave no wrong code.
+The wake figures come from ``signoff sim signoff/pavic.toml wakeedge wake wakeheld --corner tt,ss,ff,sf,fs -j 8`` with the header of commit d2ace99 on 2026-12-21, which gave no wrong code in any of the three benches at any corner; wakeheld and wakeedge peak within 0.1 mA of wake and settle within 0.03 ns of it.
+The convert figures come from ``signoff sim signoff/pavic.toml convert --corner ss,ff -j 2`` at commit a31d97b on 2026-12-20, with no wrong code and start to done at 45.03 ns (ss) and 44.90 ns (ff).
+The header-alone figures come from ``signoff run signoff/pavic_header.toml`` at commit d2ace99, which ended in SIGNOFF PASS.
+The whole column in power-down (``signoff sim signoff/pavic.toml powerdown --corner ff``, same header) draws 18.4 nA, and 17.5 nA with vaon at 1.62 V, with every stored node within 0.001% of its rail.
 The droop is vdd minus wake.vddg_min_v or convert.vddg_min_v, and it is largest where the plates return at the end of a conversion.
 
-pd_hold falls 0.55 ns (ff) and 1.33 ns (ss) after the falling clock edge at the column's clk pin (scratch copies of the wake bench on the extracted header, 2026-12-20), where the first build's flops took 0.31 and 0.65 ns in their schematic.
-The kit's own netlists of its cells carry no junction areas, and the extracted flops switch about twice as slowly: the same path in the header's schematic takes 0.78 ns at ss.
+pd_hold falls 0.57 ns (ff) and 1.34 ns (ss) after the falling clock edge at the column's clk pin in the wake bench, and 0.60 and 1.35 ns in the wakeedge bench (scratch copies of the wake run deck with pd_hold saved, and the wakeedge runs, header of commit d2ace99, 2026-12-21), where the first build's flops took 0.31 and 0.65 ns in their schematic.
+The kit's own netlists of its cells carry no junction areas, and the extracted flops switch about twice as slowly: with the earlier and2_1 clock gate the same path took 0.78 ns at ss in the header's schematic.
 The release still comes 1.8 ns ahead of the next rising edge at 160 MHz, and the sequencer's input constraint for pd_hold now spans 0.3 to 1.35 ns (see Sequencer flow).
 The recovery checks of that release keep 0.73 ns of slack at the flow's slow corner.
 With 1.4 ns the flow missed setup by 19 ps on an unrelated path, the ctl3 output against its 1.25 ns limit, because the changed constraint moved the timing-driven placement (flow bench runs at commit 7024b47 with the edited constraint, 2026-12-20), and 1.35 ns closes with 6 ps.
@@ -389,8 +403,8 @@ With 1.4 ns the flow missed setup by 19 ps on an unrelated path, the ctl3 output
 Layout
 ~~~~~~
 
-The header is 135.7 × 30.4 µm (4131 µm², the bounding box of the GDS that ``make layout`` wrote at commit fa953bf, read with KLayout).
-The pd_hold row of kit cells lies along the bottom on vaon, with a tap cell at each end, and its metal3 tracks carry pd and clk in from the left edge and pd_hold out at the right.
+The header is 135.7 × 30.4 µm (4131 µm², the bounding box of the GDS that ``make layout`` wrote at commits fa953bf and d2ace99, read with KLayout).
+The pd_hold row of kit cells lies along the bottom on vaon, with a tap cell at each end, and its metal3 tracks carry pd and clk in from the left edge and pd_hold out at the right, with clkg on a fourth track just above the row.
 Above it a substrate tap runs under the NMOS band: the NMOS gate drivers and MPD at the left and the decap under the main switch, its stripes joined by one metal1 bar to vss and its gates by another to vddg.
 The PMOS band on top shares one n-well on vdd with a tap strip along its top edge, 14.6 µm from the row's vaon n-well (the kit's n-well spacing is 1.27 µm).
 It holds the small switch at the left, the two PMOS gate drivers, and the main switch.
@@ -602,6 +616,7 @@ The stimulus stores 16 seeded random weights by initial condition and runs nine 
 Until commit d7bb9e9 it wrote those weights first, which made the run 94 ns longer and took it to 599.6 s in the CI run of 2026-12-20 at 22:02 UTC (.ci/run on a clean clone of commit d7bb9e9), at the 10-minute aim for a single run.
 With the weights stored, ``signoff sim signoff/pavic.toml power --corner tt`` gave 437.60 µW and 79.03 µW for the sequencer, against 437.71 µW and 79.05 µW in that CI run, with no wrong code.
 Run alone on the same host on 2026-12-20, the bench took 428.4 s with the weights stored and 527.7 s at commit d7bb9e9, whose figures it repeated exactly.
+With the header of commit d2ace99, whose clock gate is two nor2_2 on vaon in place of an and2_1 (see Header), the same command gave 441.94 µW and 79.17 µW for the sequencer on 2026-12-21, 4.3 µW more in all, 0.1 µW of it in the sequencer, with no wrong code.
 The write path still runs in transistors after the window, where every zero weight is written to 1.
 Power is averaged from the first conversion's E0 to the ninth's, over eight conversions, and the bench prints power.active_uw (both rails), power.sequencer_uw (vdd times the sequencer's current), power.energy_pj (energy per conversion) and power.vddg_min_v (the lowest gated rail in that window).
 After the window every weight is written to 1 and counts 16 and 15 are converted, so each code bit is seen high and low.
@@ -742,7 +757,7 @@ The scratch runs are ``signoff sim`` runs of copies of the column benches on 202
    * - pd_hold
      - falling edge
      - 0.3 to 1.35
-     - The drawn header's flops release it 0.55 ns (ff) to 1.33 ns (ss) after a falling edge (see Header), and the first build's released it 0.31 to 0.65 ns after. Its release is checked for recovery and removal. Its rise, while pd is high and the outputs are isolated, is not timed.
+     - The drawn header's flops release it 0.57 ns (ff) to 1.35 ns (ss) after a falling edge (see Header), and the first build's released it 0.31 to 0.65 ns after. Its release is checked for recovery and removal. Its rise, while pd is high and the outputs are isolated, is not timed.
    * - ctl
      - either edge
      - within 1.25
@@ -887,10 +902,15 @@ The harness feeds the sequencer from the gated rail through the 0 V source vsequ
      - 5
      - up to 29
    * - wakeheld
-     - as wake, with pd falling 1 ns before the falling edge and start held high through the wake-up, the sequencer in kit cells
+     - as wake, with pd falling 1 ns before the falling edge and start held high through the wake-up
      - all five
      - 5
      - up to 36
+   * - wakeedge
+     - as wake, with pd falling 0.625 ns before a falling edge at the column's pins, checked to 20 ps, and start taken at the rising edge 10 ns after pd
+     - all five
+     - 5
+     - up to 44
    * - idle
      - wake-up from a long power-down, then the reset closed with no start, both rails averaged over 100 ns
      - all five
@@ -953,6 +973,7 @@ The harness feeds the sequencer from the gated rail through the 0 V source vsequ
      - up to 11
 
 The times are from the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c), with eight runs sharing eight cores, each from the run's command file to the last file it wrote in the build tree.
+The wakeedge bench came after that run, and its time is from ``signoff sim`` of the three wake benches at every corner with eight runs sharing the cores (2026-12-21, header of commit d2ace99).
 The whole of .ci/run took 18.7 minutes and 92 CPU-minutes (5391 s of user and 108 s of system time), including the planted faults and the three drawn blocks' configurations.
 The runs of the column's configuration add up to 84 minutes, of which the offset bench's 150 runs take 28, the convert bench's five 15, and the transfer and power benches, the two longest single runs, 8.9 and 8.5.
 The CI run of 2026-12-20 at 23:17 UTC on a clean clone of commit 554d216, whose benches differ only in the offset bench's printed step, took 20.8 minutes and 106 CPU-minutes on the same host, with every row's figure unchanged, and its transfer run took 646 s, over the 10-minute aim for a single run (see the design failures).

@@ -4,7 +4,7 @@ Design review
 The plan of the PAVIC column was reviewed twice before and during the first build.
 The first review worked concrete cases through the plan by reading and arithmetic and found eleven faults (R1 to R11), each of which changed the plan.
 A second reading of the plan and the specification found four more cases (S1 to S4), and a review of the first build found three (C1 to C3).
-The build that met the whole specification was reviewed from its netlists, decks and runs (D1 to D5), and the plan's section on drawing the weight rows and the header was reviewed by reading and arithmetic (B1 to B5).
+The build that met the whole specification was reviewed from its netlists, decks and runs (D1 to D5), the plan's section on drawing the weight rows and the header was reviewed by reading and arithmetic (B1 to B5), and a later run found D6.
 This table keeps each finding with its failing case, its severity, the fix, the test or run that covers it, and whether that run passes now.
 D4 and B2 to B5 belong to the threshold mode, the column drawn as one macro and the tile, and are added with them.
 
@@ -177,6 +177,13 @@ Figures from the CI run of 2026-12-19 at 22:39 UTC (.ci/run on a clean clone of 
      - The row slice, the row bank, the header, the capacitor array and the core's top sheet are drawn with wires along their signal paths, as the comparator was. The plate driver is not drawn yet and keeps its grid until the column is drawn as one macro.
      - LVS of the row banks, the header and the core against their schematic netlists in their own configurations.
      - yes: SIGNOFF PASS on pavic_core, pavic_rows and pavic_header in the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c)
+   * - D6
+     - Wake-up edge lost
+     - critical
+     - pd 0.63 ns before a falling edge, ss: start at 10 ns ignored.
+     - pd opens the clock gate in one stage.
+     - wakeedge, every corner
+     - yes: signoff sim, commit d2ace99, 2026-12-21
    * - B1
      - The wake-current limit mixed corners
      - critical
