@@ -270,8 +270,9 @@ def wake_bench():
 
 
 def wake_edge_bench():
-    # Release pd 0.625 ns before a falling edge at the column's pins, the latest release at 160 MHz for
-    # which the rising edge 10 ns after pd must take start, so that edge must count towards pd_hold
+    # Release pd 0.625 ns before a falling edge, the latest release at 160 MHz for which the rising edge
+    # 10 ns after pd must take start, so that edge must count towards pd_hold. The sources' resistances
+    # move the phase at the column's pins by a few ps, and measure.py checks it there to 20 ps.
     period = 6.25
     weights = [0 if row == 5 else 1 for row in range(ROWS)]
     falling = FIRST_EDGE_NS + period + period / 2
