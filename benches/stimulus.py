@@ -268,25 +268,20 @@ def wake_bench():
                     [f"pd falls at {late} ns with start high from {release - 1.0} ns to {e0 + period + SETTLE_NS} ns, "
                      "so the conversion begins at E0 or one period later"])
 
-
-def wake_edge_bench():
-    # Release pd 0.625 ns before a falling edge, the latest release at 160 MHz for which the rising edge
-    # 10 ns after pd must take start, so that edge must count towards pd_hold. The sources' resistances
-    # move the phase at the column's pins by a few ps, and measure.py checks it there to 20 ps.
-    period = 6.25
-    weights = [0 if row == 5 else 1 for row in range(ROWS)]
-    falling = FIRST_EDGE_NS + period + period / 2
+    # Release pd 0.625 ns before the same falling edge, the latest release at 160 MHz for which the rising
+    # edge 10 ns after pd must take start, so that falling edge must count towards pd_hold. A level change
+    # starts its edge at the given time, where the clock's crossing is centred on its edge, and the sources'
+    # resistances move the phase at the column's pins by a few ps, which measure.py checks to 20 ps.
     lead = 0.625
-    # A level change starts its edge at the given time, and the clock's crossing is centred on its edge
-    release = falling - lead - EDGE_NS / 2
-    line = Timeline("wakeedge", period, pd_release_ns=release)
+    edge = falling - lead - EDGE_NS / 2
+    line = Timeline("wakeedge", period, pd_release_ns=edge)
     e0 = falling + period / 2 + period
     # Raise start 0.5 ns after the rising edge before E0, where pd_hold is still high
     line.convert([1] * ROWS, weights, start_ns=e0 - period + SETTLE_NS)
     line.idle(2)
-    write_wake_case(line, release, weights,
-                    [f"pd falls {lead} ns before the falling clock edge at {falling} ns at the column's pins, "
-                     f"and start is taken at E0 {e0} ns, 10 ns after pd"],
+    write_wake_case(line, edge, weights,
+                    [f"pd falls {lead} ns before the falling clock edge at {falling} ns, a phase checked at the "
+                     f"column's pins, and start is taken at E0 {e0} ns, 10 ns after pd"],
                     pd_lead_ns=lead)
 
 
@@ -360,10 +355,8 @@ def main():
     transfer_bench()
     print("stimulus: power")
     power_bench()
-    print("stimulus: wake and wakeheld")
+    print("stimulus: wake, wakeheld and wakeedge")
     wake_bench()
-    print("stimulus: wakeedge")
-    wake_edge_bench()
     print("stimulus: idle")
     idle_bench()
     print("stimulus: pdwrite")
