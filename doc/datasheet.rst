@@ -79,7 +79,7 @@ You must observe the following rules. The benches and the sequencer's testbench 
      - The sequencer is idle again at that edge and takes start as at any idle edge.
    * - pd may rise only after the rising edge that follows the rising edge that registered the last write.
      - The word line of a write is high in the low phase after its registering edge. A pd that rises earlier clamps the word line and the weight keeps its old value.
-   * - After pd falls, start and write are taken from the first rising edge that follows the second falling edge of clk. A falling edge less than 0.3 ns after pd falls at the pins may go uncounted, and the request is then taken one period later. A request at an earlier edge is ignored and leaves the weights unchanged. At 160 MHz a request given 10 ns or more after pd falls is therefore taken.
+   * - After pd falls, start and write are taken from the first rising edge that follows the second falling edge of clk. A falling edge less than 0.3 ns after pd falls at the pins may go uncounted, and the request is then taken one period later (see Power-down for the runs). A request at an earlier edge is ignored and leaves the weights unchanged. At 160 MHz a request given 10 ns or more after pd falls is therefore taken.
      - pd_hold holds the sequencer in reset until the second full falling edge after pd falls, while the gated rail settles. The edge that must count for a request 10 ns after pd at 160 MHz falls 0.625 ns or more after pd.
 
 Power-down

@@ -332,7 +332,7 @@ No fix is in yet, and the aim stands in signoff/pending.
 Wake-up edge lost at ss
 -----------------------
 
-The header's clock gate for the pd_hold flops was an and2_1 enabled by pdb, which also drives the switch gate drivers and rose 0.34 ns after pd at ss in the drawn header.
-A falling clock edge up to about 0.75 ns after pd then gave the first flop no pulse, or one too short to take, so pd_hold fell a period late and a start at the rising edge 10 ns after pd was ignored (wakeedge bench at ss on commit a4fc9a4: no conversion, 1 wrong code).
+The header's clock gate for the pd_hold flops was an and2_1 enabled by pdb, which also drives the switch gate drivers and rose 0.33 ns after pd at ss.
+A falling clock edge up to 0.75 ns after pd then gave the first flop no pulse, or one too short to take (both from header-alone scratch decks on the header extracted at commit a4fc9a4, 2026-12-21, pd swept in 50 ps steps), so pd_hold fell a period late and a start at the rising edge 10 ns after pd was ignored (wakeedge bench at ss on commit a4fc9a4: no conversion, 1 wrong code).
 The wake and wakeheld benches release pd 1.5 and 1 ns before a falling edge, so no bench had brought pd that close to an edge.
-The gate is now two NORs that pd opens in one stage, and an edge 0.30 ns after pd counts at every corner (copies of the wakeedge run deck at commit d2ace99, see Clock gate in the design notes).
+The gate is now two NORs that pd opens in one stage (see Clock gate in the design notes).

@@ -325,10 +325,9 @@ pd drives the first NOR's A input, whose PMOS sits at vaon, so the clock's PMOS 
 With the clock on A instead, the clock's coupling into that node drew 51 nA (first NOR a nor2_1) and 85 nA (a nor2_2) from the rails at ff in the header bench, against 17 nA for the header as built (scratch decks of the extracted header with the gate spliced in from the kit's own cell netlists, 2026-12-21).
 
 When pd falls with clk high, clkg rises one gate after pd and falls two gates after clk, so a falling edge soon after pd still gives the first flop a pulse that it takes.
-When pd falls with clk low, clkg glitches until clkn rises, for about 70 ps, while both flops are still in reset: pdb, loaded by the switch gate drivers, is halfway up 0.19 ns after pd at ff, and the glitch is over 0.11 ns after pd, with its peak at 1.06 V.
+When pd falls with clk low, clkg glitches until clkn rises, for about 70 ps, while both flops are still in reset: pdb, loaded by the switch gate drivers, is halfway up 0.19 ns after pd at ff, and the glitch is over 0.11 ns after pd, with its peak at 1.06 V (a header-alone scratch deck on the header extracted at commit d2ace99, pd falling 4.5 ns before a falling edge, 2026-12-21).
 Header-alone sweeps of pd against a falling edge in 50 ps steps count the edge from 0.10 ns after pd at ff, 0.15 ns at tt and sf, 0.20 ns at fs and 0.25 ns at ss, and over a whole period in 0.25 ns steps pd_hold never falls before the second falling edge after pd and falls at it from 0.25 ns on, at every corner (scratch decks on the header extracted at commit d2ace99, pd and clk driven through 200 Ω and 50 Ω as in the column benches with 100 fF on clk, 2026-12-21).
 In the column, copies of the wakeedge run deck with pd moved count an edge 0.30 ns after pd at every corner and miss one 0.25 ns after pd at ss (same day and commit).
-The earlier gate, an and2_1 enabled by pdb, missed edges up to about 0.75 ns after pd at ss (see the design failures).
 
 Decap
 ~~~~~
