@@ -147,6 +147,7 @@ Raise pd whenever the column will be idle for longer than that at your corner.
      - 170
 
 Each figure comes from ``signoff sim signoff/pavic.toml idle --corner tt,ss,ff,sf,fs`` with the header of commit d2ace99 on 2026-12-21, with the row banks, the header and the core extracted from their layouts and the clock running at 160 MHz.
+The idle bench runs the sequencer as a cosimulation that draws no supply current, so these figures leave out the sequencer's own current, and with it the column draws more and breaks even sooner.
 The bench wakes the column from a long power-down, leaves the reset closed with no start, and averages both rails' current over 100 ns from 50 ns after pd falls.
 The wake-up energy is the energy drawn from both rails between pd falling and that window, less the idle power over the same time, and the break-even time is the wake-up energy divided by the idle power.
 
@@ -311,7 +312,7 @@ The droop is vdd less the lowest gated rail from each E0 until its code is read,
      - 12.0
      - 8.9
      - 8.0
-   * - Current from vdd, awake and idle (µA)
+   * - Current from vdd, awake and idle, without the sequencer (µA)
      - 1000
      - 195.3
      - 39.5

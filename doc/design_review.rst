@@ -4,7 +4,7 @@ Design review
 The plan of the PAVIC column was reviewed twice before and during the first build.
 The first review worked concrete cases through the plan by reading and arithmetic and found eleven faults (R1 to R11), each of which changed the plan.
 A second reading of the plan and the specification found four more cases (S1 to S4), and a review of the first build found three (C1 to C3).
-The build that met the whole specification was reviewed from its netlists, decks and runs (D1 to D5), the plan's section on drawing the weight rows and the header was reviewed by reading and arithmetic (B1 to B5), and a later run found D6.
+The build that met the whole specification was reviewed from its netlists, decks and runs (D1 to D5), the plan's section on drawing the weight rows and the header was reviewed by reading and arithmetic (B1 to B5), a later run found D6, and an issue filed against the idle figures found D7.
 This table keeps each finding with its failing case, its severity, the fix, the test or run that covers it, and whether that run passes now.
 D4 and B2 to B5 belong to the threshold mode, the column drawn as one macro and the tile, and are added with them.
 
@@ -184,6 +184,13 @@ Figures from the CI run of 2026-12-19 at 22:39 UTC (.ci/run on a clean clone of 
      - pd opens the clock gate in one stage.
      - wakeedge, every corner
      - yes: signoff sim, commit d2ace99, 2026-12-21
+   * - D7
+     - Idle figures omit the sequencer
+     - minor
+     - The idle bench's cosimulated sequencer draws no supply current.
+     - The datasheet and README say so.
+     - none: documents only
+     - not run
    * - B1
      - The wake-current limit mixed corners
      - critical

@@ -30,7 +30,7 @@ Every analog block uses the kit's 1.8 V devices and its MIM capacitor, and the c
 ## Results
 
 Every sign-off configuration (the column, and the drawn core, row bank and header on their own) ends in `SIGNOFF PASS`.
-`signoff/pending` lists the column drawn as one macro, which is not built yet, and the 10-minute aim for a single run, which the transfer and power benches missed in the CI runs of 2026-12-21 (up to 774 s and 618 s).
+`signoff/pending` lists the column drawn as one macro, which is not built yet, and the 10-minute aim for a single run, which the transfer and power benches missed in the CI runs of 2026-12-21 (up to 802 s and 681 s), and the 30-minute aim for the whole of CI, which one of those runs missed at 31.4 minutes.
 The figures below come from the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c), except the rows on wake-up, power-down, idle current and active power and the header's row, which come from `signoff sim` and `signoff run` with the header of commit d2ace99 on 2026-12-21, after its clock gate changed.
 The core (capacitor array, reset switch and comparator), the two row banks and the header are simulated from their drawn layouts, extracted with Magic (capacitance only), and the plate drivers and the kit cells from their netlists, with estimated wires between the blocks.
 Where a row gives one figure, it is the worst over the corners named.
@@ -59,7 +59,7 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), sf (1.62 
 | peak current from vdd at wake-up, start held high | 20 mA | 14.3 mA | all five, worst ff | column |
 | wrong codes, start held high through the wake-up | 0 | 0 | all five | column |
 | wrong codes, pd 0.625 ns before a falling edge, start at the rising edge 10 ns after pd | 0 | 0 | all five | column |
-| current from vdd, awake and idle with the reset closed | 1 mA | 597 uA | all five, worst ff | column |
+| current from vdd, awake and idle with the reset closed, without the sequencer | 1 mA | 597 uA | all five, worst ff | column |
 | bits read wrong after a pattern and its complement are written | 0 | 0 | all five | row bank alone |
 | header's power-down current, clock running | 200 nA | 16.8 nA | tt, ss, ff, worst ff | header alone |
 | reset settling error, core configuration | 0.05 step | 0.025 step | tt, ss, ff, worst ss | core alone |
@@ -69,7 +69,7 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C), ff (1.98 V, 85 C), sf (1.62 
 The rows on power-down after a write, power-down current with vaon at 1.62 V, peak wake-up current, the held-start wake-up, the wake-up 0.625 ns before an edge, idle current and the power bench's codes are the project's own, and the row bank's and the header's rows come from those blocks' own limits.
 Each drawn block passes DRC in KLayout's deck and Magic's full rules, whose density and antenna rules signoff does not run on these blocks, and matches its schematic in LVS: the core (3597 µm²), the row bank (653 µm²) and the header (4131 µm²).
 All five planted faults were caught: the offset plate fed from the wrong phase (wake bench), one row unit drawn larger than the others (model bench), the SAR keep rule inverted (logic testbench), a unit of cb3 wired to cb2 in the core's layout script (LVS), and two activation pins swapped in the row bank's layout script (LVS).
-Awake and idle, the column draws 84 µW (ss) to 1215 µW (ff), because the comparator's inverters sit at their trip point, so power-down saves energy once the column would idle for longer than 29 ns (ff) to 271 ns (ss) (see the datasheet, Idle current).
+Awake and idle, the column without its sequencer draws 84 µW (ss) to 1215 µW (ff), because the comparator's inverters sit at their trip point, so power-down saves energy once the column would idle for longer than 29 ns (ff) to 271 ns (ss) (see the datasheet, Idle current).
 The flow's own power estimate for the routed sequencer is 175.1 µW at 160 MHz, more than twice the power bench's 79.2 µW, whose kit cell netlists carry no wiring or junction capacitance (see the design notes, Power).
 At 200 MHz the sequencer meets its timing at the kit's hot slow library only, so the datasheet specifies clk up to 160 MHz.
 
