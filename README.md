@@ -30,7 +30,7 @@ Every analog block uses the kit's 1.8 V devices and its MIM capacitor, and the c
 ## Results
 
 Every sign-off configuration (the column, and the drawn core, row bank and header on their own) ends in `SIGNOFF PASS`.
-`signoff/pending` lists the column drawn as one macro, which is not built yet, and the 10-minute aim for a single run, which the transfer and power benches missed in the CI runs of 2026-12-21 (up to 802 s and 681 s), and the 30-minute aim for the whole of CI, which one of those runs missed at 31.4 minutes.
+`signoff/pending` lists the column drawn as one macro, which is not built yet, and the 10-minute aim for a single run, which the transfer and power benches missed in the CI runs of 2026-12-21, and the 30-minute aim for the whole of CI: the CI run of 2026-12-21 at 09:50 UTC (.ci/run on a clean clone of commit bd4632e) took 31.4 minutes, with the transfer bench at 802 s and the power bench at 681 s.
 The figures below come from the CI run of 2026-12-20 at 22:45 UTC (.ci/run on a clean clone of commit 09a7f2c), except the rows on wake-up, power-down, idle current and active power and the header's row, which come from `signoff sim` and `signoff run` with the header of commit d2ace99 on 2026-12-21, after its clock gate changed.
 The core (capacitor array, reset switch and comparator), the two row banks and the header are simulated from their drawn layouts, extracted with Magic (capacitance only), and the plate drivers and the kit cells from their netlists, with estimated wires between the blocks.
 Where a row gives one figure, it is the worst over the corners named.
